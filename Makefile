@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, simulate and test the okapipe ADC macro
+# ------------------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+PYTHON    ?= python3
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD     := build
+NETLIST   := $(BUILD)/netlist
+RTL_OUT   := $(BUILD)/rtl
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,$(NETLIST)/%.spice,$(SCHEMATICS))
+RTL        := rtl/adc_logic_cosim.sv rtl/adc_logic.sv rtl/alignment.sv \
+              rtl/calibration.sv rtl/trim_select.sv rtl/thermometer.sv
+CONFIGS    := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist rtl sim test pytest signoff clean
+
+all: netlist rtl
+
+# ------------------------------------------------------------------------------
+# Leaf cell netlists
+# ------------------------------------------------------------------------------
+# Several xschem runs that start together can exit with no netlist unless the
+# undo buffer is kept in memory.
+
+netlist: $(NETLISTS)
+
+$(NETLIST)/%.spice: xschem/%.sch
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic for d_cosim
+# ------------------------------------------------------------------------------
+
+rtl: $(RTL_OUT)/adc_logic.vvp
+
+$(RTL_OUT)/adc_logic.vvp: $(RTL)
+	@mkdir -p $(RTL_OUT)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Whole ADC on a ramp at typical
+# ------------------------------------------------------------------------------
+
+sim: all
+	signoff sim signoff/okapipe.toml transfer --corner tt
+	$(PYTHON) scripts/transfer_plot.py $(BUILD)/signoff/okapipe.sim.transfer/spec/transfer/tt/transfer.dat \
+	  doc/transfer_tt.png
+
+# ------------------------------------------------------------------------------
+# What CI runs
+# ------------------------------------------------------------------------------
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

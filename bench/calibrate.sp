@@ -1,0 +1,53 @@
+* calibrate: calibration from reset with the input shorted, then conversions
+* ------------------------------------------------------------------------------
+* calibrate.sp   whole ADC, trim search and settling of the codes
+* ------------------------------------------------------------------------------
+
+.include $ROOT/bench/adc_fixture.spice
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+.param trim_load_level = 0
+.param trim1_in        = 64
+.param trim2_in        = 64
+.param trim3_in        = 64
+.param rst_time        = 20n            $ RST_N rises
+
+* ------------------------------------------------------------------------------
+* Input shorted at its common mode
+* ------------------------------------------------------------------------------
+vvinp vinp_src 0 {vcm_in}
+vvinn vinn_src 0 {vcm_in}
+
+* ------------------------------------------------------------------------------
+* Saved nodes and run
+* ------------------------------------------------------------------------------
+* Stage 1's held residue is read 0.3 ns before four rising clock edges after
+* the search, at the end of its amplify phase.
+.save v(clk_pad) v(rst_n) v(cal_done) v(cal_range) v(xcore.out1p) v(xcore.out1n)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
++ v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13)
++ v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20)
+
+.control
+tran 20p 1.65u
+set wr_singlescale
+set wr_vecnames
+wrdata calibrate.dat clk_pad rst_n cal_done cal_range trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20
+let residue1 = v(xcore.out1p) - v(xcore.out1n)
+meas tran r1a find residue1 at=1.59345u
+meas tran r1b find residue1 at=1.60595u
+meas tran r1c find residue1 at=1.61845u
+meas tran r1d find residue1 at=1.63095u
+meas tran range_v find v(cal_range) at=1.64u
+meas tran done_v find v(cal_done) at=1.64u
+let offset1 = 250*(r1a + r1b + r1c + r1d)
+let range_flag = range_v > 0.5
+let done_flag = done_v > 0.5
+echo "offset1_mv = $&offset1"
+echo "cal_range = $&range_flag"
+echo "cal_done = $&done_flag"
+rusage totiter cputime
+.endc
+.end

@@ -1,0 +1,138 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   review findings and the tests that cover them
+.. ----------------------------------------------------------------------------
+
+=============================
+okapipe design review results
+=============================
+
+1 Scope
+=======
+
+The architecture was reviewed twice by reading and hand calculation, before
+any circuit existed. Each finding below is a concrete failing case. The fix is
+now part of the design, and a bench or row of ``signoff/okapipe.toml`` holds it.
+Rows that are not built yet stand in ``signoff/pending``.
+
+2 First review
+==============
+
+The table gives the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An 80 µm transmission gate into stage 2 lags stage 1 by about 23 mV at
+       ss, -40 C, and the lag is shared back after the ramp stops, leaving
+       9 to 21 mV after trim.
+     - serious
+     - Bootstrapped NMOS input switches in stages 2 and 3, resistance spread
+       under 30 Ω over 0.31 to 0.77 V. The lag term is a line of the residue
+       budget.
+     - Row ``boot_spread`` (``boot_r``, three corners). Row ``lag_spread``
+       (ss_cold) is pending.
+   * - R2
+     - With stage-1 top plates at VREFN the detector sees 0.63 V of CM and
+       its tail leaves saturation at ss, -40 C.
+     - serious
+     - Stage 2 and 3 top plates at VCMX (0.72·VDDA), stage 1 at TAP12, so
+       every detector sees 0.75 to 0.80 V at 1.08 V.
+     - Rows ``zcd_tail_margin`` and ``zcd_trip_delay`` (``zcd_headroom``,
+       three corners).
+   * - R3
+     - PMOS-input stage-1 comparators with references near 0.54 V see their
+       ±0.1 V thresholds shrink to about ±24 mV.
+     - serious
+     - Stage-1 references come from a short rppd divider below VREFN, near
+       the 0.20 V input CM.
+     - Row ``comparator_threshold`` (``comparator_p``, three corners).
+   * - R4
+     - A 6-bit trim of 2 mV steps covers neither the offset range nor the
+       resolution, and a search that ends at a range end still reports done.
+     - serious
+     - 7-bit trim of about 1.25 mV, each trial half a step low so the search
+       rounds to the nearest code, and a CAL_RANGE output.
+     - Rows ``trim_step_stage1``, ``trim_step_stage23``, ``trim_low_end``,
+       ``trim_high_end`` (three corners, three mismatch samples each). The
+       logic-bench half is pending.
+   * - R5
+     - The fine ramp at 0.09 V/ns overruns the half period at ss, and DONE is
+       forced near +0.46 V.
+     - serious
+     - Fine slope near 0.12 V/ns, stop paths budgeted whole, no settle delay.
+     - Row ``forced_dones`` (``stage_timing``, tt and ss_cold).
+   * - R6
+     - Stage 2 and 3 comparators at 0.54 V CM take 1 to 3 ns at ss, and a late
+       D moves the residue after the ramp has started.
+     - moderate
+     - The comparators fire on the previous DONE and the ramp waits for VALID.
+     - Row ``decide_time`` (``comparator_n``, three corners).
+   * - R7
+     - An input beyond full scale puts a stage target below its preset and
+       the code folds back toward mid-scale.
+     - serious
+     - ``ramp_control`` holds the preset and raises DONE when the detector
+       already reads past the crossing, and a forced DONE comes from the early
+       phase edge.
+     - Row ``overrange`` (tt and ss_cold), pending.
+   * - R8
+     - During stage 3's search, upstream offsets make stage 3 decide -1 on a
+       zeroed sample and the search runs to a range end.
+     - serious
+     - ZERO also forces the decision to MID, inside ``decision``.
+     - Row ``calibration_offset`` (tt) and the logic-bench half, both pending.
+   * - R9
+     - Simulation time was undercounted, about 12 s a clock for 960 devices.
+     - moderate
+     - ``calibrate`` runs at every corner and ``calramp`` at typical only. The
+       first assembled ADC measures iterations and CPU time per clock.
+     - The figures in the README, from the ``calramp`` run.
+
+3 Second review
+===============
+
+The second review read the plan against the specification. The table gives
+its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The feedback and Cs-to-VCM switches sit at mid-rail, where a plain
+       transmission gate is near 2 kΩ at ss, -40 C even at 40 µm + 40 µm. The
+       fine-ramp current through Cf drops an output-dependent voltage that one
+       trim code cannot remove.
+     - serious
+     - Not fixed yet. Bootstrapped or boosted gates for these switches are
+       the planned fix.
+     - Rows ``feedback_switch_r`` and ``vcm_switch_r`` (``switch_r``), which
+       fail and are listed as pending.
+   * - C2
+     - ``calibration_clocks`` compares each trim code with its own final
+       value, so a search that settles on a wrong code still passes.
+     - serious
+     - ``calibrate`` is to fail unless CAL_RANGE is low and every stage's
+       residue offset is nulled within one step, and ``ramp`` is to load the
+       codes found by the logic at the same corner.
+     - Both benches are pending.
+   * - C3
+     - A comparator with an SR latch keeps its last decision through
+       precharge, so VALID never falls and the ramp can start on a stale D.
+     - serious
+     - The StrongARMs have no SR latch. Both outputs are low in precharge, so
+       VALID falls at every precharge and rises only when both comparators
+       have decided.
+     - ``comparator_n`` and the whole-ADC benches.
