@@ -10,13 +10,13 @@
 + T0 T1 T2 T3 T4 T5 T6
 
 * comparators
-x0  VDDD VSSD INP INN TAP4  TAP28 CLOCK T0 TN0 strongarm_n   $ -0.3 V, 48u pairs as in stages 2 and 3
-x1  VDDD VSSD INP INN TAP8  TAP24 CLOCK T1 TN1 strongarm_n   $ -0.2 V
-x2  VDDD VSSD INP INN TAP12 TAP20 CLOCK T2 TN2 strongarm_n   $ -0.1 V
-x3  VDDD VSSD INP INN TAP16 TAP16 CLOCK T3 TN3 strongarm_n   $ 0 V, the stage-3 trim sign detector
-x4  VDDD VSSD INP INN TAP20 TAP12 CLOCK T4 TN4 strongarm_n   $ +0.1 V
-x5  VDDD VSSD INP INN TAP24 TAP8  CLOCK T5 TN5 strongarm_n   $ +0.2 V
-x6  VDDD VSSD INP INN TAP28 TAP4  CLOCK T6 TN6 strongarm_n   $ +0.3 V
+x0  VDDD VSSD INP INN TAP4  TAP28 CLOCK T0 TN0 strongarm_flash   $ -0.3 V
+x1  VDDD VSSD INP INN TAP8  TAP24 CLOCK T1 TN1 strongarm_flash   $ -0.2 V
+x2  VDDD VSSD INP INN TAP12 TAP20 CLOCK T2 TN2 strongarm_flash   $ -0.1 V
+x3  VDDD VSSD INP INN TAP16 TAP16 CLOCK T3 TN3 strongarm_flash   $ 0 V, the stage-3 trim sign detector
+x4  VDDD VSSD INP INN TAP20 TAP12 CLOCK T4 TN4 strongarm_flash   $ +0.1 V
+x5  VDDD VSSD INP INN TAP24 TAP8  CLOCK T5 TN5 strongarm_flash   $ +0.2 V
+x6  VDDD VSSD INP INN TAP28 TAP4  CLOCK T6 TN6 strongarm_flash   $ +0.3 V
 
 * estimated wire loads
 xw0 INP   VSSD cparasitic C=20f   $ input line along seven comparators

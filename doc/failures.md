@@ -30,3 +30,37 @@ by 49 Ω over 0.31 to 0.77 V at ss_cold, against 30 Ω. Body effect raises the
 threshold with the input while the overdrive is small at the slow, cold corner.
 The switches were widened to 20 µm and the boost capacitor raised to 450 fF,
 which gives 25 Ω.
+
+## 4 StrongARM output glitch at ff_hot
+
+With no SR latch behind it, the losing output of `strongarm_n` glitched to
+1.0 V at ff_hot, because the losing latch node dips to about 0.55·VDDD and
+crossed the output inverter's threshold. The latch PMOS is now 8 µm against
+6 µm NMOS, and the output inverters are skewed (P 1 µm, N 2 µm), which leaves a
+0.06 V glitch.
+
+## 5 Stage 2 and 3 comparators decided in 1.05 ns at ss_cold
+
+Four reference gates pulled the shared TAP16 down by 50 mV when it had only
+0.49 pF. The comparator taps now carry 1.95 pF each and the input pairs are
+48 µm, which gives 0.96 ns.
+
+## 6 Flash thresholds scaled by about three
+
+Seven 48 µm input pairs pulled the 250 fF stage-3 output down by 110 mV as
+they fired, while the decoupled ladder taps moved by 25 mV. Both pairs work in
+weak inversion, so the reference pair dominated and the ±0.1 V thresholds
+landed near ±0.29 V. The flash now uses its own comparator, `strongarm_flash`,
+with 8 µm pairs, since it has half a period to decide. Its thresholds still
+scale by about 1.19 at tt (58 mV at the ±0.3 V comparators), so the row
+`flash_threshold` is listed as a miss.
+
+## 7 Logic flow: clock tree fanout and silent power activity
+
+With `CTS_BUF_DISTANCE = 100` on the small die, the clock root drove 16 leaf
+buffers, over the library's fanout limit of 8; a distance of 50 gives a
+three-level tree. OpenSTA's `read_vcd` matches cell pins rather than nets, so
+a VCD of the netlist's nets annotated only the ports and OpenSTA guessed the
+rest without a warning. The activity is now dumped at cell-pin depth, and the
+power script fails if any pin lacks activity. The platform read the ABC clock
+period from the SDC as 0, so `ABC_CLOCK_PERIOD_IN_PS` is set explicitly.
