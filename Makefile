@@ -16,7 +16,7 @@ RTL        := rtl/adc_logic_cosim.sv rtl/adc_logic.sv rtl/alignment.sv \
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl sim test pytest signoff clean
+.PHONY: all netlist rtl sim cost test pytest signoff clean
 
 all: netlist rtl
 
@@ -52,6 +52,10 @@ sim: all
 	signoff sim signoff/okapipe.toml transfer --corner tt
 	$(PYTHON) scripts/transfer_plot.py $(BUILD)/signoff/okapipe.sim.transfer/spec/transfer/tt/transfer.dat \
 	  doc/transfer_tt.png
+
+cost: all
+	signoff sim signoff/okapipe.toml cost --corner tt
+	signoff sim signoff/okapipe.toml cost --corner ss_cold
 
 # ------------------------------------------------------------------------------
 # What CI runs

@@ -8,46 +8,127 @@
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-* The inputs give residues of 0, +-0.18 V (D = 0 near the thresholds) and
-* +-0.2 V (D = +-1). Residues of +-0.4 V need a comparator offset of 0.1 V
-* and are not reached with nominal thresholds.
-.param vid   = 0
-.param trim1 = 64
+* After the bias settles the input steps through five levels, six clocks
+* each. They give residues of 0, +-0.18 V (D = 0 near the thresholds) and
+* +-0.2 V (D = +-1). Residues of +-0.4 V need a comparator offset of 0.1 V and
+* are not reached with nominal thresholds.
+.param trim1   = 64
+.param segment = {6*period}
+.param t1      = {settle}
+.param t2      = {settle + segment}
+.param t3      = {settle + 2*segment}
+.param t4      = {settle + 3*segment}
+.param t5      = {settle + 4*segment}
+
+vvinp vinp_src 0 pwl(0 {vcm_in} {t2} {vcm_in} {t2 + edge} {vcm_in + 0.045}
++ {t3} {vcm_in + 0.045} {t3 + edge} {vcm_in - 0.045} {t4} {vcm_in - 0.045}
++ {t4 + edge} {vcm_in + 0.15} {t5} {vcm_in + 0.15} {t5 + edge} {vcm_in - 0.15})
+vvinn vinn_src 0 pwl(0 {vcm_in} {t2} {vcm_in} {t2 + edge} {vcm_in - 0.045}
++ {t3} {vcm_in - 0.045} {t3 + edge} {vcm_in + 0.045} {t4} {vcm_in + 0.045}
++ {t4 + edge} {vcm_in - 0.15} {t5} {vcm_in - 0.15} {t5 + edge} {vcm_in + 0.15})
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* The last of eight conversions is judged. Stage 2's top plates open a
-* moment after DONE1, so the lag is read 0.2 ns after DONE1 rises.
-.save v(out1p) v(out1n) v(done1) v(xstage2.csp) v(xstage2.csn) v(d1up) v(d1dn)
+* The last conversion of each segment is judged: DONE1 is found in the last
+* clock of the segment, and stage 2's top plates open a moment after it, so
+* the lag is read 0.2 ns after DONE1 rises.
+.save v(out1p) v(out1n) v(done1) v(xstage2.csp) v(xstage2.csn) v(biasp)
 
 .control
-set inputs = ( 0 0.09 -0.09 0.3 -0.3 )
-set lags = ( )
-let worst_low = 1
-let worst_high = -1
-foreach input $inputs
-  alterparam vid = $input
-  reset
-  tran 100p 100n
-  meas tran tdone when v(done1)=0.6 rise=8
-  let tread = tdone + 0.2e-9
-  meas tran outp find v(out1p) at=tread
-  meas tran outn find v(out1n) at=tread
-  meas tran heldp find v(xstage2.csp) at=tread
-  meas tran heldn find v(xstage2.csn) at=tread
-  let residue = outp - outn
-  let lag = 1000*((outp - outn) - (heldp - heldn))
-  echo "residue_v_$input = $&residue"
-  echo "lag_mv_$input = $&lag"
-  if lag < worst_low
-    let worst_low = lag
-  end
-  if lag > worst_high
-    let worst_high = lag
-  end
+tran 100p 530n uic
+let worst_low = 1e3
+let worst_high = -1e3
+meas tran tdone when v(done1)=0.6 rise=1 td=212.5n
+let tread = tdone + 0.2e-9
+meas tran outp find v(out1p) at=$&tread
+meas tran outn find v(out1n) at=$&tread
+meas tran heldp find v(xstage2.csp) at=$&tread
+meas tran heldn find v(xstage2.csn) at=$&tread
+let residue = outp - outn
+let lag = 1000*((outp - outn) - (heldp - heldn))
+echo "residue_v_0 = $&residue"
+echo "lag_mv_0 = $&lag"
+if lag lt worst_low
+  let worst_low = lag
 end
+if lag gt worst_high
+  let worst_high = lag
+end
+
+meas tran tdone when v(done1)=0.6 rise=1 td=287.5n
+let tread = tdone + 0.2e-9
+meas tran outp find v(out1p) at=$&tread
+meas tran outn find v(out1n) at=$&tread
+meas tran heldp find v(xstage2.csp) at=$&tread
+meas tran heldn find v(xstage2.csn) at=$&tread
+let residue = outp - outn
+let lag = 1000*((outp - outn) - (heldp - heldn))
+echo "residue_v_p018 = $&residue"
+echo "lag_mv_p018 = $&lag"
+if lag lt worst_low
+  let worst_low = lag
+end
+if lag gt worst_high
+  let worst_high = lag
+end
+
+meas tran tdone when v(done1)=0.6 rise=1 td=362.5n
+let tread = tdone + 0.2e-9
+meas tran outp find v(out1p) at=$&tread
+meas tran outn find v(out1n) at=$&tread
+meas tran heldp find v(xstage2.csp) at=$&tread
+meas tran heldn find v(xstage2.csn) at=$&tread
+let residue = outp - outn
+let lag = 1000*((outp - outn) - (heldp - heldn))
+echo "residue_v_m018 = $&residue"
+echo "lag_mv_m018 = $&lag"
+if lag lt worst_low
+  let worst_low = lag
+end
+if lag gt worst_high
+  let worst_high = lag
+end
+
+meas tran tdone when v(done1)=0.6 rise=1 td=437.5n
+let tread = tdone + 0.2e-9
+meas tran outp find v(out1p) at=$&tread
+meas tran outn find v(out1n) at=$&tread
+meas tran heldp find v(xstage2.csp) at=$&tread
+meas tran heldn find v(xstage2.csn) at=$&tread
+let residue = outp - outn
+let lag = 1000*((outp - outn) - (heldp - heldn))
+echo "residue_v_p020 = $&residue"
+echo "lag_mv_p020 = $&lag"
+if lag lt worst_low
+  let worst_low = lag
+end
+if lag gt worst_high
+  let worst_high = lag
+end
+
+meas tran tdone when v(done1)=0.6 rise=1 td=512.5n
+let tread = tdone + 0.2e-9
+meas tran outp find v(out1p) at=$&tread
+meas tran outn find v(out1n) at=$&tread
+meas tran heldp find v(xstage2.csp) at=$&tread
+meas tran heldn find v(xstage2.csn) at=$&tread
+let residue = outp - outn
+let lag = 1000*((outp - outn) - (heldp - heldn))
+echo "residue_v_m020 = $&residue"
+echo "lag_mv_m020 = $&lag"
+if lag lt worst_low
+  let worst_low = lag
+end
+if lag gt worst_high
+  let worst_high = lag
+end
+
 let spread = worst_high - worst_low
 echo "spread_mv = $&spread"
+meas tran bias_start find v(biasp) at=140n
+meas tran bias_end find v(biasp) at=525n
+let bias_drift = 1000*(bias_end - bias_start)
+echo "biasp_drift_mv = $&bias_drift"
 .endc
 .end

@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------------------
 * stage_fixture.spice   stage 1 loaded by stage 2, with shared blocks
 * ------------------------------------------------------------------------------
-* A deck that includes this file sets vid (differential input) and trim1 (the
-* stage-1 trim code) and runs its own transient. Stage 2 runs as in the core,
-* with its trim at 64 and ZERO low.
+* A deck that includes this file sets trim1 (the stage-1 trim code), drives
+* vinp_src and vinn_src, and runs its own transient with uic. Stage 2 runs as
+* in the core, with its trim at 64 and ZERO low.
 
 .include $ROOT/spice/mdac_stage1.spice
 .include $ROOT/spice/mdac_stage23.spice
@@ -11,8 +11,10 @@
 * ------------------------------------------------------------------------------
 * Options
 * ------------------------------------------------------------------------------
-* Top plates and held outputs have no DC path while their switches are open,
-* so every node gets 1 Tohm to ground for the operating point to exist.
+* The stages have no practical operating point, so the decks start from zero
+* with uic while supplies, references and bias ramp up. Top plates and held
+* outputs have no DC path while their switches are open, so every node gets
+* 1 Tohm to ground.
 .option rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -26,24 +28,26 @@
 .param rref    = 5                      $ reference source impedance
 .param cref    = 200p                   $ reference decoupling on the board
 .param rsignal = 25                     $ input and clock source impedance
+.param power_up = 10n                   $ supply and reference ramp
+.param settle  = 150n                   $ bias settling after power-up
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
-vvdda   vdda_src 0 {vdd}
+vvdda   vdda_src 0 pwl(0 0 {power_up} {vdd})
 rvdda   vdda_src vdda {rsupply}
-vvddd   vddd_src 0 {vddd}
+vvddd   vddd_src 0 pwl(0 0 {power_up} {vddd})
 rvddd   vddd_src vddd {rsupply}
-vvrefp  vrefp_src 0 {vcm_ref + 0.2}
+vvrefp  vrefp_src 0 pwl(0 0 {power_up} {vcm_ref + 0.2})
 rvrefp  vrefp_src vrefp {rref}
 cvrefp  vrefp 0 {cref}
-vvrefn  vrefn_src 0 {vcm_ref - 0.2}
+vvrefn  vrefn_src 0 pwl(0 0 {power_up} {vcm_ref - 0.2})
 rvrefn  vrefn_src vrefn {rref}
 cvrefn  vrefn 0 {cref}
-vvcm    vcm_src 0 {vcm_ref}
+vvcm    vcm_src 0 pwl(0 0 {power_up} {vcm_ref})
 rvcm    vcm_src vcm {rref}
 cvcm    vcm 0 {cref}
-iibias  vdda ibias 20u
+iibias  vdda ibias pwl(0 0 {power_up} 20u)
 ribias  vdda ibias 1meg
 
 * ------------------------------------------------------------------------------
@@ -51,9 +55,7 @@ ribias  vdda ibias 1meg
 * ------------------------------------------------------------------------------
 vclk    clk_src 0 pulse(0 {vddd} {period/2} {edge} {edge} {period/2 - edge} {period})
 rclk    clk_src clk {rsignal}
-vvinp   vinp_src 0 {vcm_in + vid/2}
 rvinp   vinp_src vinp {rsignal}
-vvinn   vinn_src 0 {vcm_in - vid/2}
 rvinn   vinn_src vinn {rsignal}
 vt10    t10 0 {vddd*(floor(trim1/1)-2*floor(trim1/2))}
 vt11    t11 0 {vddd*(floor(trim1/2)-2*floor(trim1/4))}

@@ -50,10 +50,13 @@ Four reference gates pulled the shared TAP16 down by 50 mV when it had only
 Seven 48 µm input pairs pulled the 250 fF stage-3 output down by 110 mV as
 they fired, while the decoupled ladder taps moved by 25 mV. Both pairs work in
 weak inversion, so the reference pair dominated and the ±0.1 V thresholds
-landed near ±0.29 V. The flash now uses its own comparator, `strongarm_flash`,
-with 8 µm pairs, since it has half a period to decide. Its thresholds still
-scale by about 1.19 at tt (58 mV at the ±0.3 V comparators), so the row
-`flash_threshold` is listed as a miss.
+landed near ±0.29 V. Smaller pairs alone did not cure it (2 µm pairs still
+scaled the thresholds by 1.25), and neither did dummies alone, because the
+kick is largest in the first 200 ps, while the decision is made. The flash now
+has its own comparator, `strongarm_flash`: each reference gate is held on
+about 38 fF, one comparator's share of the input node, so both pairs take the
+same kick, and dummies on a delayed clock cancel what is left. The thresholds
+are within 4.5 to 6.5 mV of nominal at the three corners.
 
 ## 7 Logic flow: clock tree fanout and silent power activity
 
@@ -64,3 +67,44 @@ a VCD of the netlist's nets annotated only the ports and OpenSTA guessed the
 rest without a warning. The activity is now dumped at cell-pin depth, and the
 power script fails if any pin lacks activity. The platform read the ABC clock
 period from the SDC as 0, so `ABC_CLOCK_PERIOD_IN_PS` is set explicitly.
+
+## 8 Mirror ratios changed with the finger count
+
+Mirrors of equal total width but different finger counts gave 174 to 288 µA
+where 200 µA was meant, because the PSP model's edge terms scale with the
+number of fingers. Every mirror in `bias`, `zcd` and `ramp_source` is now
+built from one finger size (2 µm NMOS, 4 µm PMOS at L = 0.3 µm).
+
+## 9 Detector tail switch kicked the bias line
+
+An enable switch at the source of the 80 µm detector tail coupled each
+amplify edge into BIASN through the tail's gate capacitance and cut the ramp
+current by 30 to 40 %. The switch now sits at the tail's drain.
+
+## 10 Wide-swing bias did not start
+
+The cascoded reference of the first `bias` had a loop through its cascode
+gate branches. It stayed at zero at power-up, a start-up inverter stalled at
+its threshold, and the operating point failed at ss_cold. It was replaced by
+loop-free diode references fed from IBIAS, at the cost of a wider current
+spread over the corners.
+
+## 11 DONE set again after the preset at tt
+
+The 0.22 ns preset released DONE before the coarse-trip latch had cleared, so
+DONE set again at the start of the amplify phase. The set term is now gated
+by the preset too.
+
+## 12 Detector output glitched after enable
+
+The detector's input pair is off until the bottom plates lift the top-plate
+common mode, and TRIP glitched in that interval. The second stage's output is
+held low for three slow inverter delays after ENABLE rises.
+
+## 13 Whole core had no operating point
+
+The first whole-ADC run spent its time in gmin and source stepping and then
+failed, since top plates and held outputs have no DC path while their
+switches are open. The whole-ADC and stage decks now start from zero with
+`uic` while supplies, references and the bias current ramp up under reset,
+and every node has 1 TΩ to ground.
