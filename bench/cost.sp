@@ -9,12 +9,12 @@
 * Parameters
 * ------------------------------------------------------------------------------
 * Twelve clocks of power-up under reset, then twelve conversions of a slow
-* ramp over a few codes around mid-scale. The trim codes are the middle
-* codes less the 35 mV offset of the DAC at code 64.
+* ramp over a few codes around mid-scale. The trim codes are those at which
+* the DAC adds no offset.
 .param trim_load_level = {vddd}
-.param trim1_in        = 36
-.param trim2_in        = 36
-.param trim3_in        = 36
+.param trim1_in        = 38
+.param trim2_in        = 38
+.param trim3_in        = 38
 .param rst_time        = 150n
 .param ramp_start      = 150n
 .param ramp_stop       = 300n

@@ -1,4 +1,4 @@
-* switch_r: feedback and VCM switch resistance at mid-rail
+* switch_r: feedback and VCM switch resistance at mid-rail and over the residue swing
 * ------------------------------------------------------------------------------
 * switch_r.sp   Cf-to-OUT and Cs-to-VCM switch resistance
 * ------------------------------------------------------------------------------
@@ -14,11 +14,15 @@
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-* Both cells amplify with MID set. OUT and VCM sit at mid-rail, and the Cf and
-* Cs bottoms are held 5 mV above them, so each switch carries a small current.
+* Both cells amplify with MID set, clocked at 80 MHz so that the gate boosts
+* recharge in every sample phase. Amplify phase 2 holds OUT at VCM, phase 3
+* puts OUTP 0.23 V above VCM and OUTN 0.23 V below, and phase 4 swaps them.
+* The Cf and Cs bottoms are held 5 mV above their switch's other side.
+.param period = 12.5n
 .param vcm    = {vdd/2}
 .param vtop   = {vcm - 0.05}
 .param vcmx   = {0.72*vdd}
+.param swing  = 0.23
 .param rsrc   = 50
 .param offset = 5m
 
@@ -39,25 +43,34 @@ rrefn  refn_src vrefn {rsrc}
 rvtop  vtop_src vtop  {rsrc}
 rvcmx  vcmx_src vcmx  {rsrc}
 
-* controls: AMPLIFY and MID rise at 1 ns, the rest stay low
-vhigh  high_src 0 pwl(0 0 1n 0 1.1n {vddd})
+* controls: AMPLIFY and MID high 1 ns into each period, the rest low
+vhigh  high_src 0 pulse(0 {vddd} 1n 100p 100p 5.95n {period})
 rhigh  high_src high {rsrc}
 
-* OUT held at VCM, bottoms 5 mV above
-vout   out_src 0 {vcm}
-routp1 out_src outp1 {rsrc}
-routn1 out_src outn1 {rsrc}
-routp2 out_src outp2 {rsrc}
-routn2 out_src outn2 {rsrc}
-vbot   bot_src 0 {vcm + offset}
-vmfp1  bot_src cfp1 0
-vmfn1  bot_src cfn1 0
-vmsp1  bot_src csp1 0
-vmsn1  bot_src csn1 0
-vmfp2  bot_src cfp2 0
-vmfn2  bot_src cfn2 0
-vmsp2  bot_src csp2 0
-vmsn2  bot_src csn2 0
+* OUT levels, changed in the sample phases
+vop    op_src 0 pwl(0 {vcm} 22n {vcm} 22.2n {vcm + swing} 35n {vcm + swing}
++                  35.2n {vcm - swing})
+von    on_src 0 pwl(0 {vcm} 22n {vcm} 22.2n {vcm - swing} 35n {vcm - swing}
++                  35.2n {vcm + swing})
+routp1 op_src outp1 {rsrc}
+routn1 on_src outn1 {rsrc}
+routp2 op_src outp2 {rsrc}
+routn2 on_src outn2 {rsrc}
+
+* Cf bottoms 5 mV above OUT, Cs bottoms 5 mV above VCM
+efp    fp_src 0 op_src 0 1
+vbp    bp_src fp_src {offset}
+efn    fn_src 0 on_src 0 1
+vbn    bn_src fn_src {offset}
+vbs    bs_src 0 {vcm + offset}
+vmfp1  bp_src cfp1 0
+vmfn1  bn_src cfn1 0
+vmsp1  bs_src csp1 0
+vmsn1  bs_src csn1 0
+vmfp2  bp_src cfp2 0
+vmfn2  bn_src cfn2 0
+vmsp2  bs_src csp2 0
+vmsn2  bs_src csn2 0
 
 * ------------------------------------------------------------------------------
 * DUT
@@ -78,31 +91,59 @@ xzn2  0 vxn2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 10p 10n
+tran 10p 45n
 
+* resistance of each switch
 let rfp1_v = (v(cfp1) - v(outp1)) / i(vmfp1)
-meas tran rfp1 find rfp1_v at=9n
 let rfn1_v = (v(cfn1) - v(outn1)) / i(vmfn1)
-meas tran rfn1 find rfn1_v at=9n
-let rsp1_v = (v(csp1) - v(vcm)) / i(vmsp1)
-meas tran rsp1 find rsp1_v at=9n
-let rsn1_v = (v(csn1) - v(vcm)) / i(vmsn1)
-meas tran rsn1 find rsn1_v at=9n
 let rfp2_v = (v(cfp2) - v(outp2)) / i(vmfp2)
-meas tran rfp2 find rfp2_v at=9n
 let rfn2_v = (v(cfn2) - v(outn2)) / i(vmfn2)
-meas tran rfn2 find rfn2_v at=9n
+let rsp1_v = (v(csp1) - v(vcm)) / i(vmsp1)
+let rsn1_v = (v(csn1) - v(vcm)) / i(vmsn1)
 let rsp2_v = (v(csp2) - v(vcm)) / i(vmsp2)
-meas tran rsp2 find rsp2_v at=9n
 let rsn2_v = (v(csn2) - v(vcm)) / i(vmsn2)
-meas tran rsn2 find rsn2_v at=9n
 
-let rf1   = rfp1 * (rfp1 ge rfn1) + rfn1 * (rfp1 lt rfn1)
-let rf23  = rfp2 * (rfp2 ge rfn2) + rfn2 * (rfp2 lt rfn2)
-let rvcm1 = rsp1 * (rsp1 ge rsn1) + rsn1 * (rsp1 lt rsn1)
-let rvcm23 = rsp2 * (rsp2 ge rsn2) + rsn2 * (rsp2 lt rsn2)
-let rf    = rf1 * (rf1 ge rf23) + rf23 * (rf1 lt rf23)
-let rvcm  = rvcm1 * (rvcm1 ge rvcm23) + rvcm23 * (rvcm1 lt rvcm23)
+* mid-rail, end of amplify phase 2
+meas tran rfp1 find rfp1_v at=19.3n
+meas tran rfn1 find rfn1_v at=19.3n
+meas tran rfp2 find rfp2_v at=19.3n
+meas tran rfn2 find rfn2_v at=19.3n
+meas tran rsp1 find rsp1_v at=19.3n
+meas tran rsn1 find rsn1_v at=19.3n
+meas tran rsp2 find rsp2_v at=19.3n
+meas tran rsn2 find rsn2_v at=19.3n
+
+* residue swing, end of amplify phases 3 and 4
+meas tran rfp1_hi find rfp1_v at=31.8n
+meas tran rfn1_lo find rfn1_v at=31.8n
+meas tran rfp2_hi find rfp2_v at=31.8n
+meas tran rfn2_lo find rfn2_v at=31.8n
+meas tran rfp1_lo find rfp1_v at=44.3n
+meas tran rfn1_hi find rfn1_v at=44.3n
+meas tran rfp2_lo find rfp2_v at=44.3n
+meas tran rfn2_hi find rfn2_v at=44.3n
+
+* worst cases; spread is the largest change of one switch over the swing
+compose rmid   values $&rfp1 $&rfn1 $&rfp2 $&rfn2
+compose rvcms  values $&rsp1 $&rsn1 $&rsp2 $&rsn2
+compose rmid1  values $&rfp1 $&rfn1
+compose rvcms1 values $&rsp1 $&rsn1
+compose rmid23 values $&rfp2 $&rfn2
+compose rvcms23 values $&rsp2 $&rsn2
+compose rall   values $&rfp1_hi $&rfn1_lo $&rfp2_hi $&rfn2_lo $&rfp1_lo $&rfn1_hi $&rfp2_lo $&rfn2_hi
+compose sp1    values $&rfp1 $&rfp1_hi $&rfp1_lo
+compose sn1    values $&rfn1 $&rfn1_hi $&rfn1_lo
+compose sp2    values $&rfp2 $&rfp2_hi $&rfp2_lo
+compose sn2    values $&rfn2 $&rfn2_hi $&rfn2_lo
+compose spread values {vecmax(sp1) - vecmin(sp1)} {vecmax(sn1) - vecmin(sn1)} {vecmax(sp2) - vecmin(sp2)} {vecmax(sn2) - vecmin(sn2)}
+let rf      = vecmax(rmid)
+let rvcm    = vecmax(rvcms)
+let rf1     = vecmax(rmid1)
+let rvcm1   = vecmax(rvcms1)
+let rf23    = vecmax(rmid23)
+let rvcm23  = vecmax(rvcms23)
+let rswing  = vecmax(rall)
+let rspread = vecmax(spread)
 
 echo "rf_ohm = $&rf"
 echo "rvcm_ohm = $&rvcm"
@@ -110,6 +151,8 @@ echo "rf1_ohm = $&rf1"
 echo "rvcm1_ohm = $&rvcm1"
 echo "rf23_ohm = $&rf23"
 echo "rvcm23_ohm = $&rvcm23"
+echo "rf_swing_ohm = $&rswing"
+echo "rf_spread_ohm = $&rspread"
 .endc
 
 .end

@@ -10,11 +10,11 @@
 * ------------------------------------------------------------------------------
 * Twelve clocks of power-up under reset, then a ramp of one LSB a sample from
 * 2 LSB below to 2 LSB above full scale. The trim codes are the middle
-* codes less the 35 mV offset of the DAC at code 64.
+* the DAC adds no offset.
 .param trim_load_level = {vddd}
-.param trim1_in        = 36
-.param trim2_in        = 36
-.param trim3_in        = 36
+.param trim1_in        = 38
+.param trim2_in        = 38
+.param trim3_in        = 38
 .param rst_time        = 150n
 .param ramp_start      = 150n
 .param ramp_stop       = {ramp_start + 68*period}

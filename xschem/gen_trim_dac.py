@@ -2,62 +2,88 @@
 # ------------------------------------------------------------------------------
 # gen_trim_dac.py   types out the trim DAC schematics
 # ------------------------------------------------------------------------------
-# A flip element sits on one tap while sampling and on the other while
-# amplifying, in an order set by its bit, so a bit moves its capacitor by twice
-# the tap spacing. A one-way element moves only when its bit is set, and the
-# offset element always moves. The P-side plate falls when the residue is to
-# rise, and the N side mirrors it.
+# The bottom plates sit on a few buses that AMPLIFY moves between two ladder
+# taps, so the bits need no clocked logic of their own. A small bit only picks
+# the bus: an NMOS to a low bus when set, a PMOS to a still high tap when clear,
+# both gated by the bit itself. The larger bits move their plates across the
+# whole ladder, which only transmission gates pass, and so carry an inverter.
+# Bits 5 and 6 use both plates to keep the common-mode charge small. A falling
+# P plate or a rising N plate raises the residue.
 
 import math
 import pathlib
 
 TAP_STEP_MV = 12.5
-STEP_MV     = 1.25
+STEP_MV     = 1.34
+MID_MV      = 35.0
+MIN_C_FF    = 2.141
+MIN_W_UM    = 1.14
+
+# ------------------------------------------------------------------------------
+# Buses
+# ------------------------------------------------------------------------------
+# name: (tap while sampling, tap while amplifying, width to the first, width to
+# the second). Every level is one that its device passes well at ss and -40 C:
+# NMOS up to TAP8, PMOS from TAP29.
+
+BUSES_1 = {
+    "fall":  (31, 1, 4, 2),
+    "rise":  ( 1, 31, 2, 4),
+    "fall8": ( 8, 1, 2, 1),
+    "rise8": ( 1, 8, 1, 1),
+    "rise4": ( 1, 4, 1, 1),
+}
+
+BUSES_23 = {
+    "fall":  (31, 1, 2, 1),
+    "rise":  ( 1, 31, 1, 2),
+    "fall8": ( 8, 1, 2, 1),
+    "rise8": ( 1, 8, 1, 1),
+    "rise4": ( 1, 4, 1, 1),
+    "rise2": ( 1, 2, 1, 1),
+}
 
 # ------------------------------------------------------------------------------
 # Elements
 # ------------------------------------------------------------------------------
-# (name, kind, bit port, high tap, low tap); kinds: flip, oneway, fixed.
-# A flip bit k of a stage with feedback capacitor Cf needs
-# C * 2 * (high - low) = 2^k * STEP_MV * Cf / 2.
+# (name, kind, bit port, side, bus when set, bus or tap when clear, width)
+# flip_pair:  both plates, transmission gates between "fall" and "rise"
+# flip_plate: one plate, the same transmission gates
+# single:     one plate, NMOS to a low bus when set, PMOS to a tap when clear
 
 STAGES = {
     "trim_dac1": {
         "cf_ff": 150.0,
-        "offset_mv": 34.375,
+        "buses": BUSES_1,
         "elements": [
-            ("bit6",   "flip",   "T6",   31, 1),
-            ("bit5",   "flip",   "T5",   31, 1),
-            ("bit4",   "flip",   "T4",   29, 1),
-            ("bit3",   "flip",   "T3",   15, 1),
-            ("bit2",   "flip",   "T2",    8, 1),
-            ("bit1",   "flip",   "T1",    4, 1),
-            ("bit0",   "flip",   "T0",    2, 1),
-            ("half",   "oneway", "HALF",  2, 1),
-            ("offset", "fixed",  None,   31, 1),
+            ("bit6", "flip_pair",  "T6",   "PN", "fall",  "rise", 2),
+            ("bit5", "flip_pair",  "T5",   "PN", "fall",  "rise", 1),
+            ("bit4", "flip_plate", "T4",   "N",  "rise",  "fall", 1),
+            ("bit3", "flip_plate", "T3",   "N",  "rise",  "fall", 1),
+            ("bit2", "single",     "T2",   "P",  "fall8", 31,     2),
+            ("bit1", "single",     "T1",   "P",  "fall8", 31,     1),
+            ("bit0", "single",     "T0",   "N",  "rise8", 31,     1),
+            ("half", "single",     "HALF", "N",  "rise4", 31,     1),
         ],
     },
     "trim_dac23": {
         "cf_ff": 75.0,
-        "offset_mv": 33.75,
+        "buses": BUSES_23,
         "elements": [
-            ("bit6",   "flip",   "T6",   31, 1),
-            ("bit5",   "flip",   "T5",   29, 1),
-            ("bit4",   "flip",   "T4",   15, 1),
-            ("bit3",   "flip",   "T3",    8, 1),
-            ("bit2",   "flip",   "T2",    4, 1),
-            ("bit1",   "flip",   "T1",    2, 1),
-            ("bit0",   "oneway", "T0",    2, 1),
-            ("half",   "oneway", "HALF",  2, 1),
-            ("offset", "fixed",  None,   31, 1),
+            ("bit6", "flip_pair",  "T6",   "PN", "fall",  "rise", 1),
+            ("bit5", "flip_pair",  "T5",   "PN", "fall",  "rise", 1),
+            ("bit4", "flip_plate", "T4",   "N",  "rise",  "fall", 1),
+            ("bit3", "single",     "T3",   "P",  "fall8", 31,     2),
+            ("bit2", "single",     "T2",   "P",  "fall8", 31,     1),
+            ("bit1", "single",     "T1",   "N",  "rise8", 31,     1),
+            ("bit0", "single",     "T0",   "N",  "rise4", 31,     1),
+            ("half", "single",     "HALF", "N",  "rise2", 31,     1),
         ],
     },
 }
 
-BITS      = ["T0", "T1", "T2", "T3", "T4", "T5", "T6", "HALF"]
-TAPS      = [1, 2, 4, 8, 15, 29, 31]
-MIN_C_FF  = 2.141
-MIN_W_UM  = 1.14
+BITS = ["T0", "T1", "T2", "T3", "T4", "T5", "T6"]
+TAPS = [1, 2, 4, 8, 15, 29, 31]
 
 # ------------------------------------------------------------------------------
 # Sizing
@@ -77,22 +103,98 @@ def cap_size(c_ff):
     return side, side
 
 
-def tap_kind(tap):
-    if tap <= 4:
-        return "n"
-    if tap >= 29:
-        return "p"
-    return "tg"
+def swing_mv(buses, target):
+    """Bottom-plate move at AMPLIFY rise on a bus; a plain tap does not move."""
+    if isinstance(target, int):
+        return 0.0
+    sample, amplify = buses[target][:2]
+    return (amplify - sample) * TAP_STEP_MV
 
 
-def switch_width(tap, c_ff):
-    """Switch width in um for a tap level and the capacitor it drives."""
-    big = c_ff > 5.0
-    if tap_kind(tap) == "n":
-        return 2.0 if big else 1.0
-    if tap_kind(tap) == "p":
-        return 4.0 if big else 2.0
-    return 4.0 if tap >= 15 else 2.0
+def weight(bit):
+    return 0.5 if bit == "HALF" else 2.0 ** int(bit[1])
+
+
+class Plate:
+    def __init__(self, name, side, bit, on_set, on_clear, c_ff, flip=False, why=""):
+        self.name, self.side, self.bit, self.why = name, side, bit, why
+        self.on_set, self.on_clear = on_set, on_clear
+        self.c_ff, self.flip = c_ff, flip
+        self.size = cap_size(c_ff)
+        self.c_real = cap_ff(*self.size)
+
+
+class Plan:
+    """Capacitor of every plate and the trim it gives, in output-referred mV."""
+
+    def __init__(self, stage):
+        self.buses = stage["buses"]
+        self.cf = stage["cf_ff"]
+        self.plates = []
+        for element in stage["elements"]:
+            self.add_element(element)
+        self.add_fixed()
+
+    def add_element(self, element):
+        name, kind, bit, side, when_set, when_clear, _ = element
+        charge = weight(bit) * STEP_MV * self.cf
+        spread = abs(swing_mv(self.buses, when_clear) - swing_mv(self.buses, when_set))
+        why = f"{weight(bit):g} step{'s' if weight(bit) > 1 else ''} over {spread:g} mV"
+        if kind == "flip_pair":
+            c_ff = charge / (2.0 * spread)
+            why += " on two plates"
+            self.plates.append(Plate(name, "P", bit, when_set, when_clear, c_ff, True, why))
+            self.plates.append(Plate(name, "N", bit, when_clear, when_set, c_ff, True, why))
+        elif kind == "flip_plate":
+            self.plates.append(Plate(name, side, bit, when_set, when_clear, charge / spread,
+                                     True, why))
+        else:
+            self.plates.append(Plate(name, side, bit, when_set, when_clear, charge / spread,
+                                     False, why))
+
+    def trim_mv(self, code, half=False):
+        """Trim at the stage output; a falling P plate or rising N plate raises it."""
+        bits = {f"T{k}": (code >> k) & 1 for k in range(7)}
+        bits["HALF"] = int(half)
+        total = 0.0
+        for plate in self.plates:
+            is_set = plate.bit is None or bits[plate.bit]
+            move = swing_mv(self.buses, plate.on_set if is_set else plate.on_clear)
+            total += (-move if plate.side == "P" else move) * plate.c_real
+        return total / self.cf
+
+    def side_total(self, side):
+        return sum(plate.c_real for plate in self.plates if plate.side == side)
+
+    def add_fixed(self):
+        """Offset plates on the full-swing buses and a still plate to balance.
+
+        Sizes are 0 or at least the kit minimum; the offset may miss MID_MV by
+        up to 1 mV if that lets both sides carry the same capacitance.
+        """
+        per_ff = swing_mv(self.buses, "rise") / self.cf
+        needed = (MID_MV - self.trim_mv(64)) / per_ff
+        excess = self.side_total("P") - self.side_total("N")
+        sizes = [0.0] + [MIN_C_FF + 0.01 * k for k in range(int(needed * 100) + 400)]
+        best = None
+        for p_fixed in sizes:
+            for n_fixed in sizes:
+                error_mv = abs(p_fixed + n_fixed - needed) * per_ff
+                imbalance = excess + p_fixed - n_fixed
+                if error_mv > 1.0 or 0.05 < abs(imbalance) < MIN_C_FF:
+                    continue
+                load = max(self.side_total("P") + p_fixed, self.side_total("N") + n_fixed)
+                score = (round(load, 1), error_mv)
+                if best is None or score < best[0]:
+                    best = (score, p_fixed, n_fixed, imbalance)
+        _, p_fixed, n_fixed, imbalance = best
+        if p_fixed > 0:
+            self.plates.append(Plate("offset_p", "P", None, "fall", "fall", p_fixed))
+        if n_fixed > 0:
+            self.plates.append(Plate("offset_n", "N", None, "rise", "rise", n_fixed))
+        if abs(imbalance) > 0.05:
+            side = "N" if imbalance > 0 else "P"
+            self.plates.append(Plate("balance", side, None, 1, 1, abs(imbalance)))
 
 
 # ------------------------------------------------------------------------------
@@ -119,12 +221,12 @@ class Sheet:
         self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 "
                           f"{{name=p{self.count['p']} lab={net} sim_pinnumber={number}}}")
 
-    def mos(self, kind, x, y, drain, gate, source, bulk, w_um, reason, fingers=1):
+    def mos(self, kind, x, y, drain, gate, source, bulk, w_um, reason):
         self.count["M"] += 1
         name = f"M{self.count['M']}"
         model = f"sg13_lv_{kind}mos"
         self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 "
-                          f"{{name={name} l=0.13u w={w_um:g}u ng={fingers} m=1 "
+                          f"{{name={name} l=0.13u w={w_um:g}u ng=1 m=1 "
                           f"model={model} spiceprefix=X}}")
         top, bottom = (drain, source) if kind == "n" else (source, drain)
         self.label(x - 20, y, gate, flip=0)
@@ -155,120 +257,132 @@ class Sheet:
         self.mos("p", x, y, y_out, a, "VDDD", "VDDD", wp, reason)
         self.mos("n", x, y + 90, y_out, a, "VSSD", "VSSD", wn, reason)
 
-    def nand(self, x, y, a, b, y_out, mid, reason):
-        self.mos("p", x, y, y_out, a, "VDDD", "VDDD", 1, reason)
-        self.mos("p", x + 120, y, y_out, b, "VDDD", "VDDD", 1, reason)
-        self.mos("n", x, y + 90, y_out, a, mid, "VSSD", 1, "series pair, 1u")
-        self.mos("n", x, y + 180, mid, b, "VSSD", "VSSD", 1, "series pair, 1u")
-
-    def transmission(self, x, y, a, b, on, off, wn, wp, reason):
-        self.mos("n", x, y, a, on, b, "VSSD", wn, reason)
-        self.mos("p", x + 120, y, b, off, a, "VDDD", wp, reason)
-
     def write(self, path):
         path.write_text("\n".join(self.lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
-# Element drawing
+# Drawing
 # ------------------------------------------------------------------------------
 
 
-def tap_switch(sheet, x, y, plate, tap, close_on, close_off, c_ff):
-    """Switch from a bottom plate to a tap, closed while net close_on is high."""
-    net = f"TAP{tap}"
-    width = switch_width(tap, c_ff)
-    kind = tap_kind(tap)
-    if kind == "n":
-        sheet.mos("n", x, y, plate, close_on, net, "VSSD", width,
-                  f"W {width:g}u: NMOS at a low tap, settles {c_ff:.1f} fF in 0.1 ns at ss")
-    elif kind == "p":
-        sheet.mos("p", x, y, plate, close_off, net, net, width,
-                  f"W {width:g}u: PMOS at a high tap, own well at the tap")
+def tap_switch(sheet, x, y, node, tap, on_sample, width, reason):
+    """Bus driver leg to a tap, closed in one phase."""
+    if tap < 16:
+        gate = "amp_b" if on_sample else "amp"
+        sheet.mos("n", x, y, node, gate, f"TAP{tap}", "VSSD", width, reason)
     else:
-        sheet.transmission(x, y, plate, net, close_on, close_off, width, width,
-                           f"W {width:g}u each: tap near mid-rail, 0.4 ns at ss")
+        gate = "amp" if on_sample else "amp_b"
+        sheet.mos("p", x, y, node, gate, f"TAP{tap}", "TAP31", width, reason)
 
 
-def draw_element(sheet, stage, index, element):
-    name, kind, bit, high, low = element
-    x = 1200 * index
-    y = 0
-    spread_mv = (high - low) * TAP_STEP_MV
-    weight = STEP_MV * stage["cf_ff"] / 2.0
-    if kind == "flip":
-        power = int(bit[1])
-        c_ff = (2 ** power) * weight / (2.0 * spread_mv)
-        why = f"bit {power}: 2^{power} x {weight:g} fF.mV over 2 x {spread_mv:g} mV"
-    elif kind == "oneway":
-        c_ff = (0.5 if bit == "HALF" else 1.0) * weight / spread_mv
-        why = f"{bit}: {c_ff * spread_mv:g} fF.mV over {spread_mv:g} mV"
-    else:
-        c_ff = stage["offset_mv"] * stage["cf_ff"] / (2.0 * spread_mv)
-        why = f"offset {stage['offset_mv']:g} mV over {spread_mv:g} mV"
-    w_um, l_um = cap_size(c_ff)
-    if cap_ff(w_um, l_um) > c_ff + 0.01:
+def draw_bus(sheet, x, y, name, bus):
+    sample, amplify, w_sample, w_amplify = bus
+    sheet.text(x, y - 120, f"bus {name}: TAP{sample} to TAP{amplify}", 0.3)
+    why = {1: "strong at TAP1", 2: "strong at TAP2", 4: "strong at TAP4",
+           8: "about 16 kohm.um at TAP8, ss", 31: "PMOS strong at TAP31"}
+    tap_switch(sheet, x, y, name, sample, True, w_sample,
+               f"W {w_sample:g}u: {why[sample]}")
+    tap_switch(sheet, x + 300, y, name, amplify, False, w_amplify,
+               f"W {w_amplify:g}u: {why[amplify]}")
+
+
+def draw_plate(sheet, x, y, plate, width, bit_b):
+    vx = f"VX{plate.side}"
+    node = f"plate_{plate.side.lower()}_{plate.name}"
+    w_um, l_um = plate.size
+    why = f"{w_um:.3f} x {l_um:.3f}u, {plate.c_real:.2f} fF"
+    if plate.why:
+        why = f"{plate.why}: {why}"
+    if plate.c_ff < MIN_C_FF - 1e-3:
         why += ", kit minimum"
 
-    go, gob = f"go_{name}", f"gob_{name}"
-    plate_p, plate_n = f"plate_p_{name}", f"plate_n_{name}"
+    if plate.bit is None:
+        bottom = plate.on_set if isinstance(plate.on_set, str) else f"TAP{plate.on_set}"
+        sheet.cap(x, y, vx, bottom, w_um, l_um, f"{plate.name.split('_')[0]}, {why}")
+        return
+    sheet.cap(x, y, vx, node, w_um, l_um, why)
 
-    sheet.text(x, y - 200, f"{name} ({kind})", 0.3)
+    bit = plate.bit
+    if plate.flip:
+        sheet.mos("n", x, y + 200, node, bit, plate.on_set, "VSSD", width,
+                  f"W {width:g}u: passes TAP1 of {plate.on_set}")
+        sheet.mos("p", x + 120, y + 200, plate.on_set, bit_b, node, "TAP31", width,
+                  f"W {width:g}u: passes TAP31 of {plate.on_set}")
+        sheet.mos("n", x + 300, y + 200, node, bit_b, plate.on_clear, "VSSD", width,
+                  f"W {width:g}u: passes TAP1 of {plate.on_clear}")
+        sheet.mos("p", x + 420, y + 200, plate.on_clear, bit, node, "TAP31", width,
+                  f"W {width:g}u: passes TAP31 of {plate.on_clear}")
+        return
 
-    # control
-    if kind == "flip":
-        bit_b, bit_t = f"{name}_b", f"{name}_t"
-        sheet.inverter(x, y, bit, bit_b, 0.5, 1, "bit buffer, minimum")
-        sheet.inverter(x + 120, y, bit_b, bit_t, 0.5, 1, "bit buffer, minimum")
-        sheet.transmission(x + 240, y, "amp", go, bit_t, bit_b, 0.5, 1,
-                           "mux leg, drives one inverter")
-        sheet.transmission(x + 480, y, "amp_b", go, bit_b, bit_t, 0.5, 1,
-                           "mux leg, drives one inverter")
-        sheet.inverter(x + 720, y, go, gob, 0.5, 1, "drives two switch gates")
-    elif kind == "oneway":
-        sheet.nand(x, y, bit, "amp", gob, f"mid_{name}", "NAND of bit and AMPLIFY, 1u")
-        sheet.inverter(x + 240, y, gob, go, 0.5, 1, "drives two switch gates")
-    else:
-        go, gob = "amp", "amp_b"
-
-    # capacitors
-    sheet.cap(x, y + 400, "VXP", plate_p, w_um, l_um, f"{w_um:.3f} x {l_um:.3f}u, {why}")
-    sheet.cap(x + 240, y + 400, "VXN", plate_n, w_um, l_um, "mirror of the P side")
-
-    # bottom-plate switches
-    tap_switch(sheet, x, y + 600, plate_p, low, go, gob, c_ff)
-    tap_switch(sheet, x + 300, y + 600, plate_p, high, gob, go, c_ff)
-    tap_switch(sheet, x, y + 800, plate_n, high, go, gob, c_ff)
-    tap_switch(sheet, x + 300, y + 800, plate_n, low, gob, go, c_ff)
-    return c_ff
+    low_net = plate.on_set
+    still = not isinstance(plate.on_clear, str)
+    high_net = f"TAP{plate.on_clear}" if still else plate.on_clear
+    sheet.mos("n", x, y + 200, node, bit, low_net, "VSSD", width,
+              f"W {width:g}u: {plate.c_real:.1f} fF on a low tap in 0.1 ns at ss")
+    p_width = 0.5 if still else width
+    sheet.mos("p", x + 120, y + 200, high_net, bit, node, "TAP31", p_width,
+              f"W {p_width:g}u: holds the plate on a still tap" if still
+              else f"W {p_width:g}u: as the NMOS")
 
 
 def build(cell, stage):
+    plan = Plan(stage)
     sheet = Sheet()
     sheet.text(-600, -600, f"{cell}: generated by gen_trim_dac.py", 0.4)
-    ports = ["VDDD", "VSSD", "VXP", "VXN"] + BITS[:7] + ["HALF", "AMPLIFY"] \
+    ports = ["VDDD", "VSSD", "VXP", "VXN"] + BITS + ["HALF", "AMPLIFY"] \
         + [f"TAP{tap}" for tap in TAPS]
     for number, net in enumerate(ports, start=1):
         kind = "iopin" if net.startswith(("VDD", "VSS", "VX", "TAP")) else "ipin"
         sheet.pin(kind, -600, -500 + 30 * number, net, number)
 
     # AMPLIFY buffer
-    sheet.inverter(-400, 200, "AMPLIFY", "amp_b", 1, 2, "first stage, fanout 4")
-    sheet.inverter(-280, 200, "amp_b", "amp", 2, 4, "drives the mux legs and offset switches")
-    sheet.wire_load(-400, 500, "amp", 5, "estimated 5 fF, line along the array")
-    sheet.wire_load(-280, 500, "amp_b", 5, "estimated 5 fF, line along the array")
+    sheet.text(-400, 80, "AMPLIFY buffer", 0.3)
+    sheet.inverter(-400, 200, "AMPLIFY", "amp_b", 2, 4, "drives the next stage and the sampling legs")
+    sheet.inverter(-280, 200, "amp_b", "amp", 1, 2, "drives the amplifying legs, about 10u")
+    sheet.wire_load(-400, 500, "amp", 5, "estimated 5 fF, line along the buses")
+    sheet.wire_load(-280, 500, "amp_b", 5, "estimated 5 fF, line along the buses")
 
-    total = 0.0
-    for index, element in enumerate(stage["elements"]):
-        total += draw_element(sheet, stage, index, element)
-    sheet.text(-600, -700, f"about {total:.1f} fF at each VX", 0.3)
-    return sheet
+    # buses
+    for index, (name, bus) in enumerate(stage["buses"].items()):
+        draw_bus(sheet, 200 + 700 * index, 200, name, bus)
+
+    # elements
+    widths = {e[0]: e[6] for e in stage["elements"]}
+    flips = {e[0] for e in stage["elements"] if e[1].startswith("flip")}
+    x = 0
+    for element in stage["elements"]:
+        name, kind, bit = element[:3]
+        sheet.text(x, 680, f"{name} ({kind})", 0.3)
+        bit_b = None
+        if name in flips:
+            bit_b = f"{name}_b"
+            sheet.inverter(x, 800, bit, bit_b, 0.5, 1, "static, drives up to four gates")
+            x += 240
+        for plate in [p for p in plan.plates if p.name == name]:
+            draw_plate(sheet, x, 1100, plate, widths[name], bit_b)
+            x += 720 if bit_b else 360
+    sheet.text(x, 680, "offset and balance", 0.3)
+    for plate in [p for p in plan.plates if p.bit is None]:
+        draw_plate(sheet, x, 1100, plate, 0, None)
+        x += 240
+
+    low, high = plan.trim_mv(0), plan.trim_mv(127)
+    sheet.text(-600, -700, f"{plan.side_total('P'):.1f} fF at VXP, "
+               f"{plan.side_total('N'):.1f} fF at VXN; trim {low:.1f} to {high:.1f} mV", 0.3)
+    return plan, sheet
 
 
 def main():
     here = pathlib.Path(__file__).resolve().parent
     for cell, stage in STAGES.items():
-        build(cell, stage).write(here / f"{cell}.sch")
+        plan, sheet = build(cell, stage)
+        sheet.write(here / f"{cell}.sch")
+        steps = [plan.trim_mv(code + 1) - plan.trim_mv(code) for code in range(127)]
+        print(f"{cell}: {sheet.count['M']} MOS, {plan.side_total('P'):.1f}/"
+              f"{plan.side_total('N'):.1f} fF, trim {plan.trim_mv(0):.1f} .. "
+              f"{plan.trim_mv(127):.1f} mV, step {min(steps):.3f} .. {max(steps):.3f}, "
+              f"half {plan.trim_mv(64, True) - plan.trim_mv(64):.3f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,9 @@ S {}
 E {}
 T {mdac_switches1: reference, feedback, top-plate and preset switches of stage 1} -300 -400 0 0 0.4 0.4 {}
 T {UP, MID and DOWN are gated with AMPLIFY here. The P side takes VREFP on UP and the N side VREFN, and DOWN swaps them.
-The feedback and VCM switches sit near mid-rail, where a transmission gate is weakest at ss and -40 C, so they are the widest.} -300 -350 0 0 0.2 0.2 {}
+The feedback and VCM switches sit near mid-rail, where a transmission gate is weakest at ss and -40 C, so they are NMOS
+with a gate boosted to the tracked side plus about 0.8 VDDD, charged while they are open. Each boost ties its capacitor
+bottom to the tracked side through a plain NMOS while the gate charges, because a floating bottom dips below ground.} -300 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -220 0 0 {name=p1 lab=VDDD sim_pinnumber=1}
 C {iopin.sym} -300 -190 0 0 {name=p2 lab=VSSD sim_pinnumber=2}
 C {iopin.sym} -300 -160 0 0 {name=p3 lab=CSP sim_pinnumber=3}
@@ -52,30 +54,30 @@ C {lab_pin.sym} 140 60 0 1 {name=l14 sig_type=std_logic lab=top_t}
 C {lab_pin.sym} 140 120 0 1 {name=l15 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 140 90 0 1 {name=l16 sig_type=std_logic lab=VSSD}
 T {W 2u: 40u of NMOS gates in 60 ps} 160 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l17 sig_type=std_logic lab=AMPLIFY}
 C {lab_pin.sym} 320 -30 0 1 {name=l18 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 320 30 0 1 {name=l19 sig_type=std_logic lab=amp_b}
 C {lab_pin.sym} 320 0 0 1 {name=l20 sig_type=std_logic lab=VDDD}
-T {W 8u: 80u of PMOS gates in 80 ps} 340 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 90 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 4u: drives the boost pull-downs and the next inverter} 340 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 90 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 90 0 0 {name=l21 sig_type=std_logic lab=AMPLIFY}
 C {lab_pin.sym} 320 60 0 1 {name=l22 sig_type=std_logic lab=amp_b}
 C {lab_pin.sym} 320 120 0 1 {name=l23 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 320 90 0 1 {name=l24 sig_type=std_logic lab=VSSD}
-T {W 4u: half the PMOS} 340 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=M7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 2u: half the PMOS} 340 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 0 0 0 {name=l25 sig_type=std_logic lab=amp_b}
 C {lab_pin.sym} 440 -30 0 1 {name=l26 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 440 30 0 1 {name=l27 sig_type=std_logic lab=amp_t}
 C {lab_pin.sym} 440 0 0 1 {name=l28 sig_type=std_logic lab=VDDD}
-T {W 8u: 80u of NMOS gates in 80 ps} 460 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 90 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 2u: drives the turn-on of two boosts} 460 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 90 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 90 0 0 {name=l29 sig_type=std_logic lab=amp_b}
 C {lab_pin.sym} 440 60 0 1 {name=l30 sig_type=std_logic lab=amp_t}
 C {lab_pin.sym} 440 120 0 1 {name=l31 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 440 90 0 1 {name=l32 sig_type=std_logic lab=VSSD}
-T {W 4u: half the PMOS} 460 80 0 0 0.15 0.15 {}
+T {W 1u: half the PMOS} 460 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l33 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 620 -30 0 1 {name=l34 sig_type=std_logic lab=VDDD}
@@ -161,18 +163,18 @@ C {lab_pin.sym} 1340 150 0 1 {name=l86 sig_type=std_logic lab=mid_mid}
 C {lab_pin.sym} 1340 210 0 1 {name=l87 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 1340 180 0 1 {name=l88 sig_type=std_logic lab=VSSD}
 T {W 4u: series pair} 1360 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M23 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 0 0 0 {name=l89 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 1580 -30 0 1 {name=l90 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1580 30 0 1 {name=l91 sig_type=std_logic lab=mid_t}
 C {lab_pin.sym} 1580 0 0 1 {name=l92 sig_type=std_logic lab=VDDD}
-T {W 8u: drives 80u of NMOS gates} 1600 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 90 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 2u: drives the turn-on of the VCM boost} 1600 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 90 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 90 0 0 {name=l93 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 1580 60 0 1 {name=l94 sig_type=std_logic lab=mid_t}
 C {lab_pin.sym} 1580 120 0 1 {name=l95 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 1580 90 0 1 {name=l96 sig_type=std_logic lab=VSSD}
-T {W 4u: half the PMOS} 1600 80 0 0 0.15 0.15 {}
+T {W 1u: half the PMOS} 1600 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 0 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 0 0 0 {name=l97 sig_type=std_logic lab=DOWN}
 C {lab_pin.sym} 1760 -30 0 1 {name=l98 sig_type=std_logic lab=VDDD}
@@ -234,30 +236,18 @@ C {lab_pin.sym} 440 370 0 1 {name=l134 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 440 430 0 1 {name=l135 sig_type=std_logic lab=VXN}
 C {lab_pin.sym} 440 400 0 1 {name=l136 sig_type=std_logic lab=VDDD}
 T {W 20u: mirror of the P side} 460 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M35 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 400 0 0 {name=l137 sig_type=std_logic lab=amp_t}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M35 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 400 0 0 {name=l137 sig_type=std_logic lab=boot_fp}
 C {lab_pin.sym} 620 370 0 1 {name=l138 sig_type=std_logic lab=CFP}
 C {lab_pin.sym} 620 430 0 1 {name=l139 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 620 400 0 1 {name=l140 sig_type=std_logic lab=VSSD}
-T {W 40u: feedback switch, mid-rail at the stop; wider adds more than 40 fF to OUT} 640 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M36 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 400 0 0 {name=l141 sig_type=std_logic lab=amp_b}
-C {lab_pin.sym} 740 370 0 1 {name=l142 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 740 430 0 1 {name=l143 sig_type=std_logic lab=CFP}
-C {lab_pin.sym} 740 400 0 1 {name=l144 sig_type=std_logic lab=VDDD}
-T {W 40u: as the NMOS, carries the upper half of the range} 760 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M37 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 400 0 0 {name=l145 sig_type=std_logic lab=amp_t}
+T {W 28u: boosted gate, about 60 ohm at ss with Vgs near 0.8 VDDD} 640 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M37 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 400 0 0 {name=l145 sig_type=std_logic lab=boot_fn}
 C {lab_pin.sym} 920 370 0 1 {name=l146 sig_type=std_logic lab=CFN}
 C {lab_pin.sym} 920 430 0 1 {name=l147 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 920 400 0 1 {name=l148 sig_type=std_logic lab=VSSD}
-T {W 40u: mirror of the P side} 940 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 400 0 0 {name=M38 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 400 0 0 {name=l149 sig_type=std_logic lab=amp_b}
-C {lab_pin.sym} 1040 370 0 1 {name=l150 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1040 430 0 1 {name=l151 sig_type=std_logic lab=CFN}
-C {lab_pin.sym} 1040 400 0 1 {name=l152 sig_type=std_logic lab=VDDD}
-T {W 40u: mirror of the P side} 1060 390 0 0 0.15 0.15 {}
+T {W 28u: mirror of the P side} 940 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M39 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 0 {name=l153 sig_type=std_logic lab=preset_t}
 C {lab_pin.sym} 1220 370 0 1 {name=l154 sig_type=std_logic lab=OUTP}
@@ -283,18 +273,12 @@ C {lab_pin.sym} 140 670 0 1 {name=l166 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 140 730 0 1 {name=l167 sig_type=std_logic lab=CSP}
 C {lab_pin.sym} 140 700 0 1 {name=l168 sig_type=std_logic lab=VDDD}
 T {W 20u: about 0.5 kohm at 0.74 V, ss, -40 C} 160 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=M43 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 700 0 0 {name=l169 sig_type=std_logic lab=mid_t}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=M43 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 700 0 0 {name=l169 sig_type=std_logic lab=boot_vcm}
 C {lab_pin.sym} 320 670 0 1 {name=l170 sig_type=std_logic lab=CSP}
 C {lab_pin.sym} 320 730 0 1 {name=l171 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 320 700 0 1 {name=l172 sig_type=std_logic lab=VSSD}
-T {W 40u: VCM is mid-rail, as wide as the feedback switch} 340 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 700 0 0 {name=M44 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 700 0 0 {name=l173 sig_type=std_logic lab=mid_b}
-C {lab_pin.sym} 440 670 0 1 {name=l174 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 440 730 0 1 {name=l175 sig_type=std_logic lab=CSP}
-C {lab_pin.sym} 440 700 0 1 {name=l176 sig_type=std_logic lab=VDDD}
-T {W 40u: as the NMOS} 460 690 0 0 0.15 0.15 {}
+T {W 28u: boosted gate at VCM, as the feedback switch} 340 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=M45 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 700 0 0 {name=l177 sig_type=std_logic lab=down_t}
 C {lab_pin.sym} 620 670 0 1 {name=l178 sig_type=std_logic lab=CSP}
@@ -319,18 +303,12 @@ C {lab_pin.sym} 1040 670 0 1 {name=l190 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 1040 730 0 1 {name=l191 sig_type=std_logic lab=CSN}
 C {lab_pin.sym} 1040 700 0 1 {name=l192 sig_type=std_logic lab=VDDD}
 T {W 10u: mirror of the P-side VREFN switch} 1060 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M49 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 700 0 0 {name=l193 sig_type=std_logic lab=mid_t}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M49 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 700 0 0 {name=l193 sig_type=std_logic lab=boot_vcm}
 C {lab_pin.sym} 1220 670 0 1 {name=l194 sig_type=std_logic lab=CSN}
 C {lab_pin.sym} 1220 730 0 1 {name=l195 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1220 700 0 1 {name=l196 sig_type=std_logic lab=VSSD}
-T {W 40u: mirror of the P side} 1240 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 700 0 0 {name=M50 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 700 0 0 {name=l197 sig_type=std_logic lab=mid_b}
-C {lab_pin.sym} 1340 670 0 1 {name=l198 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1340 730 0 1 {name=l199 sig_type=std_logic lab=CSN}
-C {lab_pin.sym} 1340 700 0 1 {name=l200 sig_type=std_logic lab=VDDD}
-T {W 40u: mirror of the P side} 1360 690 0 0 0.15 0.15 {}
+T {W 28u: mirror of the P side} 1240 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M51 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 700 0 0 {name=l201 sig_type=std_logic lab=down_t}
 C {lab_pin.sym} 1520 670 0 1 {name=l202 sig_type=std_logic lab=CSN}
@@ -376,3 +354,210 @@ C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=C8 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 2100 970 0 1 {name=l223 sig_type=std_logic lab=amp_b}
 C {lab_pin.sym} 2100 1030 0 1 {name=l224 sig_type=std_logic lab=VSSD}
 T {estimated 5 fF, gate line} 2140 990 0 0 0.15 0.15 {}
+T {feedback switch P gate boost} 0 1220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1300 0 0 {name=l225 sig_type=std_logic lab=boot_fp}
+C {lab_pin.sym} 20 1270 0 1 {name=l226 sig_type=std_logic lab=bottom_fp}
+C {lab_pin.sym} 20 1330 0 1 {name=l227 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 20 1300 0 1 {name=l228 sig_type=std_logic lab=VSSD}
+T {W 2u: lifts the capacitor bottom to OUTP in 0.1 ns} 40 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1450 0 0 {name=M54 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1450 0 0 {name=l229 sig_type=std_logic lab=amp_b}
+C {lab_pin.sym} 20 1420 0 1 {name=l230 sig_type=std_logic lab=bottom_fp}
+C {lab_pin.sym} 20 1480 0 1 {name=l231 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 20 1450 0 1 {name=l232 sig_type=std_logic lab=VSSD}
+T {W 2u: discharges the capacitor bottom} 40 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1600 0 0 {name=l233 sig_type=std_logic lab=amp_t}
+C {lab_pin.sym} 20 1570 0 1 {name=l234 sig_type=std_logic lab=bottom_fp}
+C {lab_pin.sym} 20 1630 0 1 {name=l235 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 20 1600 0 1 {name=l236 sig_type=std_logic lab=VSSD}
+T {W 1u: holds the capacitor bottom near OUTP while the gate charges} 40 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1300 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1300 0 0 {name=l237 sig_type=std_logic lab=boot_fp}
+C {lab_pin.sym} 320 1270 0 1 {name=l238 sig_type=std_logic lab=top_fp}
+C {lab_pin.sym} 320 1330 0 1 {name=l239 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 320 1300 0 1 {name=l240 sig_type=std_logic lab=top_fp}
+T {W 2u: recharges the capacitor within the off phase} 340 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1450 0 0 {name=M57 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1450 0 0 {name=l241 sig_type=std_logic lab=ctl_fp}
+C {lab_pin.sym} 320 1420 0 1 {name=l242 sig_type=std_logic lab=top_fp}
+C {lab_pin.sym} 320 1480 0 1 {name=l243 sig_type=std_logic lab=boot_fp}
+C {lab_pin.sym} 320 1450 0 1 {name=l244 sig_type=std_logic lab=top_fp}
+T {W 4u: charges the switch gates in 0.1 ns} 340 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1300 0 0 {name=l245 sig_type=std_logic lab=boot_fp}
+C {lab_pin.sym} 620 1270 0 1 {name=l246 sig_type=std_logic lab=ctl_fp}
+C {lab_pin.sym} 620 1330 0 1 {name=l247 sig_type=std_logic lab=bottom_fp}
+C {lab_pin.sym} 620 1300 0 1 {name=l248 sig_type=std_logic lab=VSSD}
+T {W 1u: holds the PMOS gate at OUTP} 640 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1450 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1450 0 0 {name=l249 sig_type=std_logic lab=amp_t}
+C {lab_pin.sym} 620 1420 0 1 {name=l250 sig_type=std_logic lab=ctl_fp}
+C {lab_pin.sym} 620 1480 0 1 {name=l251 sig_type=std_logic lab=bottom_fp}
+C {lab_pin.sym} 620 1450 0 1 {name=l252 sig_type=std_logic lab=VSSD}
+T {W 1u: starts the turn-on} 640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1600 0 0 {name=l253 sig_type=std_logic lab=amp_t}
+C {lab_pin.sym} 620 1570 0 1 {name=l254 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 620 1630 0 1 {name=l255 sig_type=std_logic lab=ctl_fp}
+C {lab_pin.sym} 620 1600 0 1 {name=l256 sig_type=std_logic lab=VDDD}
+T {W 1u: turns the gate PMOS off} 640 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=M61 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1300 0 0 {name=l257 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 920 1270 0 1 {name=l258 sig_type=std_logic lab=boot_fp}
+C {lab_pin.sym} 920 1330 0 1 {name=l259 sig_type=std_logic lab=pull_fp}
+C {lab_pin.sym} 920 1300 0 1 {name=l260 sig_type=std_logic lab=VSSD}
+T {W 4u: cascode, keeps the pull-down within VDDD} 940 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1450 0 0 {name=M62 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1450 0 0 {name=l261 sig_type=std_logic lab=amp_b}
+C {lab_pin.sym} 920 1420 0 1 {name=l262 sig_type=std_logic lab=pull_fp}
+C {lab_pin.sym} 920 1480 0 1 {name=l263 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 920 1450 0 1 {name=l264 sig_type=std_logic lab=VSSD}
+T {W 4u: opens the switches in 0.1 ns} 940 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1300 0 0 {name=C9 model=cap_cmim w=15.220e-6 l=15.220e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1270 0 1 {name=l265 sig_type=std_logic lab=top_fp}
+C {lab_pin.sym} 1200 1330 0 1 {name=l266 sig_type=std_logic lab=bottom_fp}
+T {15.220u square, 350 fF: about 6 x the boosted node, so Vgs is near 0.8 VDDD} 1240 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1450 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 1420 0 1 {name=l267 sig_type=std_logic lab=boot_fp}
+C {lab_pin.sym} 1200 1480 0 1 {name=l268 sig_type=std_logic lab=VSSD}
+T {estimated 3 fF, gate line} 1240 1440 0 0 0.15 0.15 {}
+T {feedback switch N gate boost} 0 1820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=M63 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1900 0 0 {name=l269 sig_type=std_logic lab=boot_fn}
+C {lab_pin.sym} 20 1870 0 1 {name=l270 sig_type=std_logic lab=bottom_fn}
+C {lab_pin.sym} 20 1930 0 1 {name=l271 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 20 1900 0 1 {name=l272 sig_type=std_logic lab=VSSD}
+T {W 2u: lifts the capacitor bottom to OUTN in 0.1 ns} 40 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2050 0 0 {name=M64 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2050 0 0 {name=l273 sig_type=std_logic lab=amp_b}
+C {lab_pin.sym} 20 2020 0 1 {name=l274 sig_type=std_logic lab=bottom_fn}
+C {lab_pin.sym} 20 2080 0 1 {name=l275 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 20 2050 0 1 {name=l276 sig_type=std_logic lab=VSSD}
+T {W 2u: discharges the capacitor bottom} 40 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=M65 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2200 0 0 {name=l277 sig_type=std_logic lab=amp_t}
+C {lab_pin.sym} 20 2170 0 1 {name=l278 sig_type=std_logic lab=bottom_fn}
+C {lab_pin.sym} 20 2230 0 1 {name=l279 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 20 2200 0 1 {name=l280 sig_type=std_logic lab=VSSD}
+T {W 1u: holds the capacitor bottom near OUTN while the gate charges} 40 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1900 0 0 {name=M66 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1900 0 0 {name=l281 sig_type=std_logic lab=boot_fn}
+C {lab_pin.sym} 320 1870 0 1 {name=l282 sig_type=std_logic lab=top_fn}
+C {lab_pin.sym} 320 1930 0 1 {name=l283 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 320 1900 0 1 {name=l284 sig_type=std_logic lab=top_fn}
+T {W 2u: recharges the capacitor within the off phase} 340 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2050 0 0 {name=M67 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2050 0 0 {name=l285 sig_type=std_logic lab=ctl_fn}
+C {lab_pin.sym} 320 2020 0 1 {name=l286 sig_type=std_logic lab=top_fn}
+C {lab_pin.sym} 320 2080 0 1 {name=l287 sig_type=std_logic lab=boot_fn}
+C {lab_pin.sym} 320 2050 0 1 {name=l288 sig_type=std_logic lab=top_fn}
+T {W 4u: charges the switch gates in 0.1 ns} 340 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=M68 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1900 0 0 {name=l289 sig_type=std_logic lab=boot_fn}
+C {lab_pin.sym} 620 1870 0 1 {name=l290 sig_type=std_logic lab=ctl_fn}
+C {lab_pin.sym} 620 1930 0 1 {name=l291 sig_type=std_logic lab=bottom_fn}
+C {lab_pin.sym} 620 1900 0 1 {name=l292 sig_type=std_logic lab=VSSD}
+T {W 1u: holds the PMOS gate at OUTN} 640 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2050 0 0 {name=M69 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2050 0 0 {name=l293 sig_type=std_logic lab=amp_t}
+C {lab_pin.sym} 620 2020 0 1 {name=l294 sig_type=std_logic lab=ctl_fn}
+C {lab_pin.sym} 620 2080 0 1 {name=l295 sig_type=std_logic lab=bottom_fn}
+C {lab_pin.sym} 620 2050 0 1 {name=l296 sig_type=std_logic lab=VSSD}
+T {W 1u: starts the turn-on} 640 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 2200 0 0 {name=l297 sig_type=std_logic lab=amp_t}
+C {lab_pin.sym} 620 2170 0 1 {name=l298 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 620 2230 0 1 {name=l299 sig_type=std_logic lab=ctl_fn}
+C {lab_pin.sym} 620 2200 0 1 {name=l300 sig_type=std_logic lab=VDDD}
+T {W 1u: turns the gate PMOS off} 640 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=M71 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1900 0 0 {name=l301 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 920 1870 0 1 {name=l302 sig_type=std_logic lab=boot_fn}
+C {lab_pin.sym} 920 1930 0 1 {name=l303 sig_type=std_logic lab=pull_fn}
+C {lab_pin.sym} 920 1900 0 1 {name=l304 sig_type=std_logic lab=VSSD}
+T {W 4u: cascode, keeps the pull-down within VDDD} 940 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2050 0 0 {name=M72 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2050 0 0 {name=l305 sig_type=std_logic lab=amp_b}
+C {lab_pin.sym} 920 2020 0 1 {name=l306 sig_type=std_logic lab=pull_fn}
+C {lab_pin.sym} 920 2080 0 1 {name=l307 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 920 2050 0 1 {name=l308 sig_type=std_logic lab=VSSD}
+T {W 4u: opens the switches in 0.1 ns} 940 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1900 0 0 {name=C11 model=cap_cmim w=15.220e-6 l=15.220e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1870 0 1 {name=l309 sig_type=std_logic lab=top_fn}
+C {lab_pin.sym} 1200 1930 0 1 {name=l310 sig_type=std_logic lab=bottom_fn}
+T {15.220u square, 350 fF: about 6 x the boosted node, so Vgs is near 0.8 VDDD} 1240 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 2050 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 2020 0 1 {name=l311 sig_type=std_logic lab=boot_fn}
+C {lab_pin.sym} 1200 2080 0 1 {name=l312 sig_type=std_logic lab=VSSD}
+T {estimated 3 fF, gate line} 1240 2040 0 0 0.15 0.15 {}
+T {VCM switches gate boost} 0 2420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=M73 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2500 0 0 {name=l313 sig_type=std_logic lab=boot_vcm}
+C {lab_pin.sym} 20 2470 0 1 {name=l314 sig_type=std_logic lab=bottom_vcm}
+C {lab_pin.sym} 20 2530 0 1 {name=l315 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 20 2500 0 1 {name=l316 sig_type=std_logic lab=VSSD}
+T {W 2u: lifts the capacitor bottom to VCM in 0.1 ns} 40 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2650 0 0 {name=M74 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2650 0 0 {name=l317 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 20 2620 0 1 {name=l318 sig_type=std_logic lab=bottom_vcm}
+C {lab_pin.sym} 20 2680 0 1 {name=l319 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 20 2650 0 1 {name=l320 sig_type=std_logic lab=VSSD}
+T {W 2u: discharges the capacitor bottom} 40 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=M75 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2800 0 0 {name=l321 sig_type=std_logic lab=mid_t}
+C {lab_pin.sym} 20 2770 0 1 {name=l322 sig_type=std_logic lab=bottom_vcm}
+C {lab_pin.sym} 20 2830 0 1 {name=l323 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 20 2800 0 1 {name=l324 sig_type=std_logic lab=VSSD}
+T {W 1u: holds the capacitor bottom near VCM while the gate charges} 40 2790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2500 0 0 {name=M76 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2500 0 0 {name=l325 sig_type=std_logic lab=boot_vcm}
+C {lab_pin.sym} 320 2470 0 1 {name=l326 sig_type=std_logic lab=top_vcm}
+C {lab_pin.sym} 320 2530 0 1 {name=l327 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 320 2500 0 1 {name=l328 sig_type=std_logic lab=top_vcm}
+T {W 2u: recharges the capacitor within the off phase} 340 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2650 0 0 {name=M77 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2650 0 0 {name=l329 sig_type=std_logic lab=ctl_vcm}
+C {lab_pin.sym} 320 2620 0 1 {name=l330 sig_type=std_logic lab=top_vcm}
+C {lab_pin.sym} 320 2680 0 1 {name=l331 sig_type=std_logic lab=boot_vcm}
+C {lab_pin.sym} 320 2650 0 1 {name=l332 sig_type=std_logic lab=top_vcm}
+T {W 6u: charges the switch gates in 0.1 ns} 340 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2500 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2500 0 0 {name=l333 sig_type=std_logic lab=boot_vcm}
+C {lab_pin.sym} 620 2470 0 1 {name=l334 sig_type=std_logic lab=ctl_vcm}
+C {lab_pin.sym} 620 2530 0 1 {name=l335 sig_type=std_logic lab=bottom_vcm}
+C {lab_pin.sym} 620 2500 0 1 {name=l336 sig_type=std_logic lab=VSSD}
+T {W 1u: holds the PMOS gate at VCM} 640 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2650 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2650 0 0 {name=l337 sig_type=std_logic lab=mid_t}
+C {lab_pin.sym} 620 2620 0 1 {name=l338 sig_type=std_logic lab=ctl_vcm}
+C {lab_pin.sym} 620 2680 0 1 {name=l339 sig_type=std_logic lab=bottom_vcm}
+C {lab_pin.sym} 620 2650 0 1 {name=l340 sig_type=std_logic lab=VSSD}
+T {W 1u: starts the turn-on} 640 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2800 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 2800 0 0 {name=l341 sig_type=std_logic lab=mid_t}
+C {lab_pin.sym} 620 2770 0 1 {name=l342 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 620 2830 0 1 {name=l343 sig_type=std_logic lab=ctl_vcm}
+C {lab_pin.sym} 620 2800 0 1 {name=l344 sig_type=std_logic lab=VDDD}
+T {W 1u: turns the gate PMOS off} 640 2790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2500 0 0 {name=M81 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2500 0 0 {name=l345 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 920 2470 0 1 {name=l346 sig_type=std_logic lab=boot_vcm}
+C {lab_pin.sym} 920 2530 0 1 {name=l347 sig_type=std_logic lab=pull_vcm}
+C {lab_pin.sym} 920 2500 0 1 {name=l348 sig_type=std_logic lab=VSSD}
+T {W 4u: cascode, keeps the pull-down within VDDD} 940 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2650 0 0 {name=M82 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2650 0 0 {name=l349 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 920 2620 0 1 {name=l350 sig_type=std_logic lab=pull_vcm}
+C {lab_pin.sym} 920 2680 0 1 {name=l351 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 920 2650 0 1 {name=l352 sig_type=std_logic lab=VSSD}
+T {W 4u: opens the switches in 0.1 ns} 940 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2500 0 0 {name=C13 model=cap_cmim w=20.765e-6 l=20.765e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2470 0 1 {name=l353 sig_type=std_logic lab=top_vcm}
+C {lab_pin.sym} 1200 2530 0 1 {name=l354 sig_type=std_logic lab=bottom_vcm}
+T {20.765u square, 650 fF: about 6 x the boosted node, so Vgs is near 0.8 VDDD} 1240 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 2650 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 2620 0 1 {name=l355 sig_type=std_logic lab=boot_vcm}
+C {lab_pin.sym} 1200 2680 0 1 {name=l356 sig_type=std_logic lab=VSSD}
+T {estimated 3 fF, gate line} 1240 2640 0 0 0.15 0.15 {}

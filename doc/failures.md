@@ -108,3 +108,25 @@ failed, since top plates and held outputs have no DC path while their
 switches are open. The whole-ADC and stage decks now start from zero with
 `uic` while supplies, references and the bias current ramp up under reset,
 and every node has 1 TΩ to ground.
+
+## 14 Feedback and VCM switches at mid-rail
+
+At ss, -40 C and 1.08 V the 40 µm + 40 µm transmission gates from Cf to OUT
+and from Cs to VCM measured 1.9 kΩ, so the fine-ramp current through Cf
+dropped an output-dependent voltage that one trim code cannot remove. Each is
+now a single 28 µm NMOS with a boosted gate in the style of
+`bootstrap_switch`, which measures 58 Ω or less at every corner and loads OUT
+less than the gates it replaced. A first boost let its capacitor's bottom
+plate float at turn-on and dip to -0.5 V. A 1 µm hold device removes the dip,
+but the boost devices still see up to 1.23·VDDD for 50 to 250 ps at each
+turn-on, worst on the OUTP boost, where the preset pulls OUTP to ground at the
+same moment. That transient stress is open.
+
+## 15 Trim DAC steps at ss_cold with single-device switches
+
+The leaner trim DAC first used single devices for every bit, and at ss_cold
+its steps came out at 1.50 and 1.63 mV with a 10 mV half step, because a single
+device cannot settle a plate to TAP15 from its weak side and each code change
+kicks the plate toward exactly that side. Single devices now switch only to
+TAP8 and below (NMOS) or TAP29 and above (PMOS), and the larger bits use
+transmission gates.
