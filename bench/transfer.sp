@@ -9,7 +9,7 @@
 * Parameters
 * ------------------------------------------------------------------------------
 * Twelve clocks of power-up under reset, then a ramp of one LSB a sample from
-* 2 LSB below to 2 LSB above full scale. The trim codes are the middle
+* 2 LSB below to 2 LSB above full scale. The trim codes are those at which
 * the DAC adds no offset.
 .param trim_load_level = {vddd}
 .param trim1_in        = 38

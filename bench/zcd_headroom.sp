@@ -1,4 +1,4 @@
-zcd_headroom: detector tail headroom, tail current and trip delay
+zcd_headroom: detector tail headroom, tail current and ramp trip delay
 * ------------------------------------------------------------------------------
 * zcd_headroom.sp   detector headroom and trip delay over VX CM
 * ------------------------------------------------------------------------------
@@ -12,13 +12,21 @@ zcd_headroom: detector tail headroom, tail current and trip delay
 * Parameters
 * ------------------------------------------------------------------------------
 * The CM range follows the supply: 0.75 V at 1.08 V, 0.85 V at 1.2 V and
-* 0.95 V at 1.32 V, each 50 mV wide.
-.param cmlow = {0.75 + (vdd - 1.08) * 0.8333}
-.param vcm   = {cmlow}
-.param vos   = 0
-.param tstep = 3n
-.param tback = 8n
-.param edge  = 50p
+* 0.95 V at 1.32 V, each 50 mV wide. VXP - VXN falls through zero at the
+* fine-ramp slope seen at VX (0.125 V/ns at OUT times a feedback factor of
+* 0.4, so 50 mV/ns), then rises through zero at the coarse slope (0.8 V/ns
+* times 0.4).
+.param cmlow  = {0.75 + (vdd - 1.08) * 0.8333}
+.param vcm    = {cmlow}
+.param sfine  = 50e6
+.param scoarse = 320e6
+.param tfine  = 4n
+.param tcoarse = 8n
+.param span   = 0.15
+.param tf0    = {tfine - span/sfine}
+.param tf1    = {tfine + span/sfine}
+.param tc0    = {tcoarse - span/scoarse}
+.param tc1    = {tcoarse + span/scoarse}
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -29,10 +37,11 @@ ibias  vsup   IBIAS  20u
 ribias vsup   IBIAS  10Meg
 venb   enbs   0      {vdd}
 renb   enbs   ENABLE 50
-vxps   xps    0      dc {vcm} pwl(0 {vcm+vos-1m} {tstep} {vcm+vos-1m} {tstep+edge} {vcm+vos+1m}
-+                             {tback} {vcm+vos+1m} {tback+edge} {vcm+vos-1m})
+vxps   xps    0      dc {vcm} pwl(0 {vcm+span/2} {tf0} {vcm+span/2} {tf1} {vcm-span/2}
++                             {tc0} {vcm-span/2} {tc1} {vcm+span/2})
 rxp    xps    VXP    50
-vxns   xns    0      {vcm}
+vxns   xns    0      dc {vcm} pwl(0 {vcm-span/2} {tf0} {vcm-span/2} {tf1} {vcm+span/2}
++                             {tc0} {vcm+span/2} {tc1} {vcm-span/2})
 rxn    xns    VXN    50
 
 * ------------------------------------------------------------------------------
@@ -47,8 +56,10 @@ xln   tripb TRIP 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * Measures
 * ------------------------------------------------------------------------------
 * Each CM point: operating point for the tail, a DC sweep of VXP for the
-* switching point, then a 2 mV step from 1 mV below to 1 mV above it.
-.save v(vsup) v(TRIP) v(xzcd.ts) @n.xzcd.xmt.nsg13_lv_nmos[vdss] @n.xzcd.xmt.nsg13_lv_nmos[ids]
+* switching point, then the two ramps. The trip delay runs from the zero
+* crossing of VXP - VXN to TRIP at half supply, so it includes the built-in
+* offset. The fine (falling) crossing is the one that sets the held residue.
+.save v(vsup) v(TRIP) v(VXP) v(VXN) v(xzcd.ts) @n.xzcd.xmt.nsg13_lv_nmos[vdss] @n.xzcd.xmt.nsg13_lv_nmos[ids]
 
 .control
 op
@@ -60,6 +71,7 @@ set cmlows     = "$&cmlow"
 set margins    = 1
 set currents   = 1
 set delays     = 0
+set coarses    = 0
 set offsets    = 0
 
 foreach fraction 0 0.5 1
@@ -70,7 +82,6 @@ foreach fraction 0 0.5 1
   set lows = "$&low"
   set highs = "$&high"
   alterparam vcm = $cms
-  alterparam vos = 0
   reset
   op
   let margin = v(xzcd.ts) - @n.xzcd.xmt.nsg13_lv_nmos[vdss]
@@ -92,29 +103,32 @@ foreach fraction 0 0.5 1
     set offsets = "$&offset"
   end
 
-  alterparam vos = $offset_here
-  reset
-  tran 2p 13n
-  meas tran trise when v(TRIP)=$thresholds rise=1 from=2n
-  meas tran tfall when v(TRIP)=$thresholds fall=1 from=7n
-  let delay_rise = trise - 3.025n
-  let delay_fall = tfall - 8.025n
-  if delay_rise > $delays
-    set delays = "$&delay_rise"
+  tran 2p 10n
+  let vx = v(VXP) - v(VXN)
+  meas tran txfine when vx=0 fall=1
+  meas tran ttfine when v(TRIP)=$thresholds fall=1 from=2n
+  meas tran txcoarse when vx=0 rise=1 from=6n
+  meas tran ttcoarse when v(TRIP)=$thresholds rise=1 from=6n
+  let delay_fine = ttfine - txfine
+  let delay_coarse = ttcoarse - txcoarse
+  if delay_fine > $delays
+    set delays = "$&delay_fine"
   end
-  if delay_fall > $delays
-    set delays = "$&delay_fall"
+  if delay_coarse > $coarses
+    set coarses = "$&delay_coarse"
   end
-  echo "cm $cms: margin $margin_here current $current_here offset $offset_here rise $&delay_rise fall $&delay_fall"
+  echo "cm $cms: margin $margin_here current $current_here offset $offset_here fine $&delay_fine coarse $&delay_coarse"
 end
 
-let tail_margin_mv  = $margins * 1000
-let tail_current_ua = $currents * 1e6
-let trip_delay_ns   = $delays * 1e9
-let offset_mv       = $offsets * 1000
+let tail_margin_mv      = $margins * 1000
+let tail_current_ua     = $currents * 1e6
+let trip_delay_ns       = $delays * 1e9
+let trip_delay_coarse_ns = $coarses * 1e9
+let offset_mv           = $offsets * 1000
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "tail_current_ua = $&tail_current_ua"
 echo "trip_delay_ns = $&trip_delay_ns"
+echo "trip_delay_coarse_ns = $&trip_delay_coarse_ns"
 echo "offset_mv = $&offset_mv"
 .endc
 .end
