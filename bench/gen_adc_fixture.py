@@ -102,7 +102,9 @@ ribias  vdda ibias 1meg
 vclk    clk_src 0 pulse(0 {{vddd}} {{period/2}} {{edge}} {{edge}} {{period/2 - edge}} {{period}})
 rclk    clk_src clk_pad {{rsignal}}
 vrst    rst_n 0 pwl(0 0 {{rst_time}} 0 {{rst_time + edge}} {{vddd}})
-vload   trim_load 0 {{trim_load_level}}
+* The logic only passes on output changes made after time zero, so
+* TRIM_LOAD is applied at 5 ns rather than from the start.
+vload   trim_load 0 pwl(0 0 5n 0 {{5n + edge}} {{trim_load_level}})
 {trim_in_sources()}
 
 * ------------------------------------------------------------------------------

@@ -23,6 +23,10 @@ with 32). The logic now has exactly 32 outputs: the half-step and ZERO
 controls of the stage under search share one flag per stage, because the
 search asserts both at the same time and nowhere else.
 
+The same shim drops output values set at time zero. With TRIM_LOAD and
+TRIM_IN constant from the start, the trim codes reached the DACs as zero in the
+first whole-ADC runs. The fixture now raises TRIM_LOAD at 5 ns.
+
 ## 3 Bootstrapped switch resistance spread at ss, -40 C
 
 The first `bootstrap_switch` (10 µm switches, 300 fF boost capacitor) spread
