@@ -70,7 +70,8 @@ xdecision vdec 0 highp highn lowp lown zero up mid down valid decision
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-* Decisions are read in the third clock.
+* Decisions are read in the third clock, and VALID in the precharge after it,
+* where it must have fallen from VDDD to near zero before the next clock.
 .control
 tran 2p 40n
 let half = v(vcmp)[0]/2
@@ -80,6 +81,7 @@ meas tran t_valid trig v(clock) val=$&half rise=3 targ v(valid) val=$&half rise=
 meas tran glitch_high max v(highn) from=26n to=31n
 meas tran glitch_low  max v(lowp)  from=26n to=31n
 meas tran charge  integ i(vcmp_src) from=25.5n to=38n
+meas tran valid_precharge find v(valid) at=38.2n
 
 let decide = 1e9*((t_high gt t_low)*t_high + (t_high le t_low)*t_low)
 let valid_delay = 1e9*t_valid
@@ -89,6 +91,8 @@ echo "decide_ns = $&decide"
 echo "valid_ns = $&valid_delay"
 echo "glitch_v = $&glitch"
 echo "energy_fj = $&energy"
+let valid_drop = 2*half - valid_precharge
+echo "valid_drop_v = $&valid_drop"
 .endc
 
 .end

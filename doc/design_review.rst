@@ -116,10 +116,11 @@ its cases.
        fine-ramp current through Cf drops an output-dependent voltage that one
        trim code cannot remove.
      - serious
-     - Not fixed yet. Bootstrapped or boosted gates for these switches are
-       the planned fix.
-     - Rows ``feedback_switch_r`` and ``vcm_switch_r`` (``switch_r``), which
-       fail and are listed as pending.
+     - Each of these switches is now a single NMOS with a boosted gate, charged
+       in the other phase as in ``bootstrap_switch``. They measure 58 Ω or
+       less at every corner and load OUT less than the gates they replace.
+     - Rows ``feedback_switch_r`` and ``vcm_switch_r`` (``switch_r``, three
+       corners, at most 100 Ω, so that 5 µA drops under 0.5 mV).
    * - C2
      - ``calibration_clocks`` compares each trim code with its own final
        value, so a search that settles on a wrong code still passes.
@@ -135,4 +136,5 @@ its cases.
      - The StrongARMs have no SR latch. Both outputs are low in precharge, so
        VALID falls at every precharge and rises only when both comparators
        have decided.
-     - ``comparator_n`` and the whole-ADC benches.
+     - Row ``valid_clears`` (``comparator_n``, three corners): VALID falls by
+       at least 0.95 V from VDDD in the precharge that follows a decision.
