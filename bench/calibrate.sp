@@ -4,14 +4,13 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/bench/adc_fixture.spice
+.model logic d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
 
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
 .param trim_load_level = 0
-.param trim1_in        = 64
-.param trim2_in        = 64
-.param trim3_in        = 64
 .param rst_time        = 20n            $ RST_N rises
 
 * ------------------------------------------------------------------------------

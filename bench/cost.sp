@@ -4,6 +4,8 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/bench/adc_fixture.spice
+.model logic d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/rtl/adc_logic.vvp" "+trim1=38" "+trim2=38" "+trim3=38"]
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -12,9 +14,6 @@
 * ramp over a few codes around mid-scale. The trim codes are those at which
 * the DAC adds no offset.
 .param trim_load_level = {vddd}
-.param trim1_in        = 38
-.param trim2_in        = 38
-.param trim3_in        = 38
 .param rst_time        = 150n
 .param ramp_start      = 150n
 .param ramp_stop       = 300n

@@ -120,7 +120,7 @@ xrc   VDDD 0 AMPLIFY EARLY VALID TRIP PRESET COARSE FINE DONE ramp_control
 * after AMPLIFY falls, once every source is off.
 .control
 set forced = 0
-set margin = 1
+set margin = 10
 set worst = 0
 foreach k 1 2 3
   let vidv = 0.23 * ($k - 2)

@@ -55,10 +55,12 @@ xln   tripb TRIP 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
-* Each CM point: operating point for the tail, a DC sweep of VXP for the
-* switching point, then the two ramps. The trip delay runs from the zero
-* crossing of VXP - VXN to TRIP at half supply, so it includes the built-in
-* offset. The fine (falling) crossing is the one that sets the held residue.
+* Each CM point: operating point for the tail, a DC sweep of VXP (60 mV
+* either side) for the switching point, then the two ramps. The trip delay
+* runs from the zero crossing of VXP - VXN to TRIP at half supply, so it
+* includes the built-in offset. The fine (falling) crossing is the one that
+* sets the held residue. The dynamic delay runs from the detector's own
+* switching point instead.
 .save v(vsup) v(TRIP) v(VXP) v(VXN) v(xzcd.ts) @n.xzcd.xmt.nsg13_lv_nmos[vdss] @n.xzcd.xmt.nsg13_lv_nmos[ids]
 
 .control
@@ -70,14 +72,16 @@ set thresholds = "$&threshold"
 set cmlows     = "$&cmlow"
 set margins    = 1
 set currents   = 1
-set delays     = 0
+set delays     = -10
 set coarses    = 0
+set dynamics   = 0
+set slope_fine = 50e6
 set offsets    = 0
 
 foreach fraction 0 0.5 1
   let cm = $cmlows + 0.05 * $fraction
-  let low = cm - 0.03
-  let high = cm + 0.03
+  let low = cm - 0.06
+  let high = cm + 0.06
   set cms = "$&cm"
   set lows = "$&low"
   set highs = "$&high"
@@ -111,24 +115,30 @@ foreach fraction 0 0.5 1
   meas tran ttcoarse when v(TRIP)=$thresholds rise=1 from=6n
   let delay_fine = ttfine - txfine
   let delay_coarse = ttcoarse - txcoarse
+  let delay_dynamic = delay_fine + $offset_here / $slope_fine
   if delay_fine > $delays
     set delays = "$&delay_fine"
   end
   if delay_coarse > $coarses
     set coarses = "$&delay_coarse"
   end
-  echo "cm $cms: margin $margin_here current $current_here offset $offset_here fine $&delay_fine coarse $&delay_coarse"
+  if delay_dynamic > $dynamics
+    set dynamics = "$&delay_dynamic"
+  end
+  echo "cm $cms: margin $margin_here current $current_here offset $offset_here fine $&delay_fine dynamic $&delay_dynamic coarse $&delay_coarse"
 end
 
 let tail_margin_mv      = $margins * 1000
 let tail_current_ua     = $currents * 1e6
 let trip_delay_ns       = $delays * 1e9
 let trip_delay_coarse_ns = $coarses * 1e9
+let trip_delay_dynamic_ns = $dynamics * 1e9
 let offset_mv           = $offsets * 1000
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "tail_current_ua = $&tail_current_ua"
 echo "trip_delay_ns = $&trip_delay_ns"
 echo "trip_delay_coarse_ns = $&trip_delay_coarse_ns"
+echo "trip_delay_dynamic_ns = $&trip_delay_dynamic_ns"
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -23,9 +23,12 @@ with 32). The logic now has exactly 32 outputs: the half-step and ZERO
 controls of the stage under search share one flag per stage, because the
 search asserts both at the same time and nowhere else.
 
-The same shim drops output values set at time zero. With TRIM_LOAD and
-TRIM_IN constant from the start, the trim codes reached the DACs as zero in the
-first whole-ADC runs. The fixture now raises TRIM_LOAD at 5 ns.
+The same shim passes no more than 32 bits of an input either: with 37 input
+bits, the clock, RST_N, TRIM_LOAD and the top two TRIM_IN bits never reached
+the logic, so in the first whole-ADC runs the logic was never reset and every
+output stayed unknown. The d_cosim wrapper now takes 16 input bits, and the
+bench passes the TRIM_IN codes as plusargs of the simulation. Output values
+set at time zero are dropped as well, so the fixture raises TRIM_LOAD at 5 ns.
 
 ## 3 Bootstrapped switch resistance spread at ss, -40 C
 
