@@ -59,30 +59,30 @@ C {lab_pin.sym} 480 200 0 0 {name=l22 lab=c2}
 C {lab_pin.sym} 520 230 0 1 {name=l23 lab=VSSD}
 C {lab_pin.sym} 520 200 0 1 {name=l24 lab=VSSD}
 T {L 0.2u: slow stage} 560 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MC4P l=1.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MC4P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l25 lab=VDDD}
 C {lab_pin.sym} 480 600 0 0 {name=l26 lab=c3}
 C {lab_pin.sym} 520 630 0 1 {name=l27 lab=c4}
 C {lab_pin.sym} 520 600 0 1 {name=l28 lab=VDDD}
-T {L 1.2u: holds the window open 0.3 ns past PRESET} 560 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MC4N l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u/0.3u: light load on c3} 560 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MC4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 970 0 1 {name=l29 lab=c4}
 C {lab_pin.sym} 480 1000 0 0 {name=l30 lab=c3}
 C {lab_pin.sym} 520 1030 0 1 {name=l31 lab=VSSD}
 C {lab_pin.sym} 520 1000 0 1 {name=l32 lab=VSSD}
-T {L 1.2u: holds the window open 0.3 ns past PRESET} 560 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MC5P l=1.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches C4P} 560 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MC5P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l33 lab=VDDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l34 lab=c4}
 C {lab_pin.sym} 1020 -170 0 1 {name=l35 lab=c5}
 C {lab_pin.sym} 1020 -200 0 1 {name=l36 lab=VDDD}
-T {window stage} 1060 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MC5N l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: restores c5 in the sample phase} 1060 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MC5N l=3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l37 lab=c5}
 C {lab_pin.sym} 980 200 0 0 {name=l38 lab=c4}
 C {lab_pin.sym} 1020 230 0 1 {name=l39 lab=VSSD}
 C {lab_pin.sym} 1020 200 0 1 {name=l40 lab=VSSD}
-T {window stage} 1060 260 0 0 0.2 0.2 {}
+T {L 3.0u: slow fall holds the window 0.3 ns past PRESET} 1060 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MPBP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l41 lab=VDDD}
 C {lab_pin.sym} 980 600 0 0 {name=l42 lab=AMPLIFY}
@@ -181,12 +181,12 @@ C {lab_pin.sym} 3820 230 0 1 {name=l103 lab=VSSD}
 C {lab_pin.sym} 3820 200 0 1 {name=l104 lab=VSSD}
 T {latch feedback} 3860 260 0 0 0.2 0.2 {}
 T {DONE latch} 4560 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -200 0 0 {name=MDN0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -200 0 0 {name=MDN0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 -230 0 1 {name=l105 lab=db}
 C {lab_pin.sym} 4580 -200 0 0 {name=l106 lab=prb}
 C {lab_pin.sym} 4620 -170 0 1 {name=l107 lab=d_s}
 C {lab_pin.sym} 4620 -200 0 1 {name=l108 lab=VSSD}
-T {2u: PRESET in series with every set} 4660 -140 0 0 0.2 0.2 {}
+T {3u: PRESET in series with every set} 4660 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 200 0 0 {name=MDN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 170 0 1 {name=l109 lab=d_s}
 C {lab_pin.sym} 4580 200 0 0 {name=l110 lab=f}
@@ -199,13 +199,13 @@ C {lab_pin.sym} 4580 600 0 0 {name=l114 lab=tb}
 C {lab_pin.sym} 4620 630 0 1 {name=l115 lab=VSSD}
 C {lab_pin.sym} 4620 600 0 1 {name=l116 lab=VSSD}
 T {matches DN1} 4660 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1000 0 0 {name=MDN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1000 0 0 {name=MDN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 970 0 1 {name=l117 lab=d_s}
 C {lab_pin.sym} 4580 1000 0 0 {name=l118 lab=c5}
 C {lab_pin.sym} 4620 1030 0 1 {name=l119 lab=d_w}
 C {lab_pin.sym} 4620 1000 0 1 {name=l120 lab=VSSD}
-T {2u: window, TRIP high after PRESET} 4660 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -200 0 0 {name=MDN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u: window, TRIP high after PRESET} 4660 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -200 0 0 {name=MDN4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 -230 0 1 {name=l121 lab=d_w}
 C {lab_pin.sym} 5080 -200 0 0 {name=l122 lab=TRIP}
 C {lab_pin.sym} 5120 -170 0 1 {name=l123 lab=VSSD}
@@ -235,12 +235,12 @@ C {lab_pin.sym} 5580 -200 0 0 {name=l138 lab=tb}
 C {lab_pin.sym} 5620 -170 0 1 {name=l139 lab=d_p1}
 C {lab_pin.sym} 5620 -200 0 1 {name=l140 lab=VDDD}
 T {dual of DN1, DN2} 5660 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 200 0 0 {name=MDP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 200 0 0 {name=MDP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 170 0 1 {name=l141 lab=d_p1}
 C {lab_pin.sym} 5580 200 0 0 {name=l142 lab=c5}
 C {lab_pin.sym} 5620 230 0 1 {name=l143 lab=d_p2}
 C {lab_pin.sym} 5620 200 0 1 {name=l144 lab=VDDD}
-T {dual of DN3, DN4} 5660 260 0 0 0.2 0.2 {}
+T {0.3u: loses to DN3 as c5 falls} 5660 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 600 0 0 {name=MDP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 570 0 1 {name=l145 lab=d_p1}
 C {lab_pin.sym} 5580 600 0 0 {name=l146 lab=TRIP}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 7420 1000 0 1 {name=l184 lab=VSSD}
 T {matches YN0} 7460 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7900 -200 0 0 {name=MCP0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7920 -230 0 1 {name=l185 lab=VDDD}
-C {lab_pin.sym} 7880 -200 0 0 {name=l186 lab=y}
+C {lab_pin.sym} 7880 -200 0 0 {name=l186 lab=TRIP}
 C {lab_pin.sym} 7920 -170 0 1 {name=l187 lab=c_s0}
 C {lab_pin.sym} 7920 -200 0 1 {name=l188 lab=VDDD}
 T {NOR4 pull-up, four in series, 5u each} 7960 -140 0 0 0.2 0.2 {}
@@ -322,10 +322,10 @@ C {lab_pin.sym} 7920 600 0 1 {name=l196 lab=VDDD}
 T {matches CP0} 7960 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7900 1000 0 0 {name=MCP3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7920 970 0 1 {name=l197 lab=c_s2}
-C {lab_pin.sym} 7880 1000 0 0 {name=l198 lab=TRIP}
+C {lab_pin.sym} 7880 1000 0 0 {name=l198 lab=y}
 C {lab_pin.sym} 7920 1030 0 1 {name=l199 lab=COARSE}
 C {lab_pin.sym} 7920 1000 0 1 {name=l200 lab=VDDD}
-T {TRIP next to the output} 7960 1060 0 0 0.2 0.2 {}
+T {y arrives last, next to the output} 7960 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8400 -200 0 0 {name=MCN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8420 -230 0 1 {name=l201 lab=COARSE}
 C {lab_pin.sym} 8380 -200 0 0 {name=l202 lab=y}

@@ -7,9 +7,11 @@ E {}
 T {------------------------------------------------------------
 ramp_source.sch   coarse and fine ramp current sources
 ------------------------------------------------------------} -400 -1200 0 0 0.4 0.4 {}
-T {The coarse sources have no cascode: their current needs no accuracy, and a cascode's
-source node would keep feeding OUT after the switch opens. The fine sources are
-cascoded and small, so little charge follows the stop.} -400 -1080 0 0 0.25 0.25 {}
+T {The coarse mirrors hang on the cascode gate lines, where they run in strong inversion
+with little gate area, so their switching leaves BIASP and BIASN, which set the fine
+current of every stage, in place. They have no cascode: their current needs no
+accuracy, and a cascode's source node would keep feeding OUT after the switch opens.
+The fine sources are cascoded and small, so little charge follows the stop.} -400 -1080 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -400 -720 0 0 {name=p3 lab=OUTP}
@@ -71,37 +73,37 @@ C {lab_pin.sym} 520 1030 0 1 {name=l31 lab=VSSA}
 C {lab_pin.sym} 520 1000 0 1 {name=l32 lab=VSSA}
 T {matches I4P} 560 1060 0 0 0.2 0.2 {}
 T {Coarse sources} 1760 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPC l=0.3u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPC l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l33 lab=VDDA}
-C {lab_pin.sym} 1780 -200 0 0 {name=l34 lab=BIASP}
+C {lab_pin.sym} 1780 -200 0 0 {name=l34 lab=BIASPC}
 C {lab_pin.sym} 1820 -170 0 1 {name=l35 lab=pc}
 C {lab_pin.sym} 1820 -200 0 1 {name=l36 lab=VDDA}
-T {20 PMOS units, about 0.5 V/ns a side} 1860 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MPCS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 10u on BIASPC: about 0.5 V/ns a side} 1860 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MPCS l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l37 lab=pc}
 C {lab_pin.sym} 1780 200 0 0 {name=l38 lab=cb}
 C {lab_pin.sym} 1820 230 0 1 {name=l39 lab=OUTP}
 C {lab_pin.sym} 1820 200 0 1 {name=l40 lab=VDDA}
 T {switch, drop under 30 mV} 1860 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNC l=0.3u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNC l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l41 lab=nc}
-C {lab_pin.sym} 1780 600 0 0 {name=l42 lab=BIASN}
+C {lab_pin.sym} 1780 600 0 0 {name=l42 lab=BIASNC}
 C {lab_pin.sym} 1820 630 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 1820 600 0 1 {name=l44 lab=VSSA}
-T {20 NMOS units, about 0.5 V/ns a side} 1860 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNCS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 2.4u on BIASNC: matches the PMOS at tt} 1860 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNCS l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=l45 lab=OUTN}
 C {lab_pin.sym} 1780 1000 0 0 {name=l46 lab=c}
 C {lab_pin.sym} 1820 1030 0 1 {name=l47 lab=nc}
 C {lab_pin.sym} 1820 1000 0 1 {name=l48 lab=VSSA}
 T {switch, drop under 30 mV} 1860 1060 0 0 0.2 0.2 {}
 T {Fine sources} 3060 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -200 0 0 {name=MNF l=0.3u w=7u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -200 0 0 {name=MNF l=0.3u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -230 0 1 {name=l49 lab=nf1}
 C {lab_pin.sym} 3080 -200 0 0 {name=l50 lab=BIASN}
 C {lab_pin.sym} 3120 -170 0 1 {name=l51 lab=VSSA}
 C {lab_pin.sym} 3120 -200 0 1 {name=l52 lab=VSSA}
-T {3.5 NMOS units: 17 uA, 0.125 V/ns} 3160 -140 0 0 0.2 0.2 {}
+T {5 NMOS units: 25 uA, 0.19 V/ns} 3160 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 200 0 0 {name=MNFS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 170 0 1 {name=l53 lab=nf2}
 C {lab_pin.sym} 3080 200 0 0 {name=l54 lab=f}
@@ -114,12 +116,12 @@ C {lab_pin.sym} 3080 600 0 0 {name=l58 lab=BIASNC}
 C {lab_pin.sym} 3120 630 0 1 {name=l59 lab=nf2}
 C {lab_pin.sym} 3120 600 0 1 {name=l60 lab=VSSA}
 T {small cascode, small source node} 3160 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1000 0 0 {name=MPF l=0.3u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1000 0 0 {name=MPF l=0.3u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 970 0 1 {name=l61 lab=VDDA}
 C {lab_pin.sym} 3080 1000 0 0 {name=l62 lab=BIASP}
 C {lab_pin.sym} 3120 1030 0 1 {name=l63 lab=pf1}
 C {lab_pin.sym} 3120 1000 0 1 {name=l64 lab=VDDA}
-T {3.5 PMOS units: 17 uA, 0.125 V/ns} 3160 1060 0 0 0.2 0.2 {}
+T {5 PMOS units: 25 uA, 0.19 V/ns} 3160 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=MPFS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -230 0 1 {name=l65 lab=pf1}
 C {lab_pin.sym} 3580 -200 0 0 {name=l66 lab=fb}

@@ -9,9 +9,9 @@ zcd.sch   zero-crossing detector, preamplifier into inverters
 ------------------------------------------------------------} -400 -1000 0 0 0.4 0.4 {}
 T {The enable switches sit in the tail drains, so the tail gates never swing and BIASN
 is not kicked. o2 is held low for three slow inverter delays after ENABLE rises,
-because the pair is off until the bottom plates lift the VX common mode. M1 is one
-finger narrower than M2, so TRIP switches about 5 mV above zero and the fine trip comes
-earlier, which cancels part of the stop delay.} -400 -880 0 0 0.25 0.25 {}
+because the pair is off until the bottom plates lift the VX common mode. M1 has two
+fingers fewer than M2, so TRIP switches 10 to 25 mV above zero and the fine trip comes
+earlier, which cancels most of the stop delay.} -400 -880 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -660 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -620 0 0 {name=p3 lab=VXP}
@@ -86,12 +86,12 @@ C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=1e-6 l=8e-6 model=rppd body=VSSA sp
 C {lab_pin.sym} 1000 -30 0 1 {name=l43 lab=VDDA}
 C {lab_pin.sym} 1000 30 0 1 {name=l44 lab=b}
 T {matches R1} 1040 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l45 lab=a}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=VXP}
 C {lab_pin.sym} 620 230 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 620 200 0 1 {name=l48 lab=VSSA}
-T {W 20u, 5 fingers: 5 mV built-in offset, fine trip comes earlier} 660 180 0 0 0.2 0.2 {}
+T {W 16u, 4 fingers: 10 to 25 mV built-in offset} 660 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l49 lab=b}
 C {lab_pin.sym} 980 200 0 0 {name=l50 lab=VXN}
