@@ -28,9 +28,36 @@ DAC. All transistors are sg13_lv, capacitors cap_cmim and resistors rppd.
 
 ## 2 Results
 
-Every figure below comes from `signoff run signoff/okapipe.toml` on the
-schematics (no block is drawn yet), in the run named in the last column.
-RESULTS_TABLE
+The table gives the specification's rows and the project's own rows that
+ran. Rows marked open stand in `signoff/pending` with their reason.
+
+| Row | Limit | Value | Corners | Status |
+|---|---|---|---|---|
+| all_codes, codes_in_order | 64 codes, 0 steps back | not measured | tt | open |
+| calibration_clocks | at most 128 | not measured on transistors; the logic bench ends the search within 110 | all | open |
+| ramp_monotonic, ramp_error, power | 0, 1 LSB, 4 mW | not measured; logic alone 0.52 mW from OpenSTA | all, tt | open |
+| residue_error | at most 4 mV | not measured | all, 5 samples | open |
+| model rows | | no model yet | | open |
+| logic_bench, logic_reset | 0, 0 | 0 failures of 385 checks, 0 unknown outputs | RTL | met |
+| flow_violations, slack_slow, slack_fast, flow_derate | 0, ≥ 0, ≥ 0, ≥ 5 % | 0, 0.165 ns, 0.126 ns, 5 % | slow, fast | met |
+| zcd_tail_margin | at least 50 mV | 55.6 mV (ss_cold) to 323 mV | all | met |
+| zcd_trip_delay | at most 0.25 ns | -0.024 ns worst (ss_cold), tripping before the crossing by the built-in offset | all | met |
+| comparator_threshold | at most 60 mV | 4.4 mV | all | met |
+| trim_step_stage1, trim_step_stage23 | 1.1 to 1.5 mV | 1.334 to 1.349 mV, 1.331 to 1.350 mV | all, 3 samples | met |
+| trim_low_end, trim_high_end | ≤ -40 mV, ≥ +100 mV | -50.1 mV, +118.2 mV | all, 3 samples | met |
+| forced_dones | 0 | 0 | tt, ss_cold | met |
+| decide_time | at most 1 ns | 0.963 ns (ss_cold) | all | met |
+| valid_clears | at least 0.95 V | 1.08 V (ss_cold) | all | met |
+| boot_spread | at most 30 Ω | 25.3 Ω (ss_cold) | all | met |
+| feedback_switch_r, vcm_switch_r | at most 100 Ω | 57.5 Ω, 51.2 Ω (ss_cold) | all | met |
+| flash_threshold | at most 25 mV | 6.5 mV (ff_hot) | all | met |
+| clock_nonoverlap | at least 0.15 ns | 0.45 ns (ss_cold) | all | see the CI run |
+| lag_spread | at most 0.5 mV | no value, DONE1 stops at ss_cold | ss_cold | open |
+
+The values come from the sign-off run of 2026-12-25 at 07:47 UTC on the
+schematics (`signoff run signoff/okapipe.toml`, cells as committed with this
+README), except clock_nonoverlap, whose value is from `signoff sim ...
+clock_phases --corner ss_cold` of the same day.
 
 ## 3 Use
 
@@ -38,11 +65,12 @@ Two commands cover normal work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole ADC at typical on the calibration-then-ramp bench and writes its transfer curve to `doc/transfer_tt.png` |
+| `make sim` | runs the whole ADC at typical on a ramp of one LSB a sample with loaded trim codes and writes its transfer curve to `doc/transfer_tt.png`; at present the run stops on an error of the logic's simulator shim (design failure notes, section 16) |
 | `make test` | what CI runs: netlists, logic, the script tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make cost` | the whole ADC for 24 clocks at tt and ss_cold, printing ngspice's iterations and CPU seconds per clock |
 
-The sign-off command `signoff` is a tool the project needs. It must be on the
+The matplotlib package is needed for `make sim` only. The sign-off command
+`signoff` is a tool the project needs. It must be on the
 PATH, with xschem, ngspice (with d_cosim and Icarus Verilog's libvvp),
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`),
 KLayout and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of
@@ -64,3 +92,16 @@ The table lists the folders.
 | `tests/` | tests of those scripts, with their inputs in `tests/cases/` |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | design review table and failure notes |
+
+## 5 Simulation cost
+
+The whole core holds 1,533 MOS devices by `scripts/device_count.py` on the
+first assembled netlists. The `cost` bench (24 clocks, trim codes loaded) ran
+ngspice at 5,524 iterations and 60.5 CPU seconds a clock at tt, and 6,274
+iterations and 64.7 CPU seconds a clock at ss_cold, on one thread. Those runs
+were made on 2026-12-25 at 06:29 and 06:52 UTC with the first cells, before
+the trim DAC and ramp control were slimmed, and before the logic's input was
+cut to 32 bits (design failure notes, section 2), so the logic was not yet
+receiving its clock in them. `make cost`
+repeats them. At these rates the 265-clock `calramp` run would take about
+4.5 hours, so the whole-ADC benches are not in CI.

@@ -137,3 +137,18 @@ device cannot settle a plate to TAP15 from its weak side and each code change
 kicks the plate toward exactly that side. Single devices now switch only to
 TAP8 and below (NMOS) or TAP29 and above (PMOS), and the larger bits use
 transmission gates.
+
+## 16 Whole core stopped on a time reversal in the logic's shim
+
+Once the logic received its inputs, the first whole-ADC run stopped 5 ns in
+with "time reversal in Icarus Shim VPI": ngspice rejected a time step after
+the Icarus shim had already advanced past it, at the TRIM_LOAD edge. This is
+open. The whole core also costs about 60 CPU seconds a clock (section 5 of the
+README), so the whole-ADC benches are written but not run in CI.
+
+## 17 Stage 1 stops at ss_cold in a multi-cycle run
+
+In `lag` at ss_cold, DONE1 no longer rises after the input first steps, so
+the bench reads no lag. The single-phase `stage_timing` bench, which starts
+from an operating point, meets its rows at the same corner. The cause has not
+been found, and the row stays open.
