@@ -29,7 +29,7 @@ rclk  clk_src clk 50
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-xclock  vddd 0 clk phi1 phi1e phi2 phi2e phi1e_b clock_gen
+xclock  vddd 0 clk phi1 phi1e phi2 phi2e phi1e_b phi1_b clock_gen
 
 * switch drivers of the three stages, as cap_cmim
 xload1   phi1    0 cap_cmim w=14e-6   l=14e-6   m=1

@@ -41,10 +41,10 @@ C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RN w=1e-6 l=20e-6 model=rppd body=VSSA s
 C {lab_pin.sym} 0 970 0 1 {name=l11 lab=nd}
 C {lab_pin.sym} 0 1030 0 1 {name=l12 lab=BIASN}
 T {filter with CN against tail kicks} 60 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CN model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -230 0 1 {name=l13 lab=BIASN}
 C {lab_pin.sym} 500 -170 0 1 {name=l14 lab=VSSA}
-T {0.94 pF: holds BIASN, small enough to settle in 100 ns} 560 -140 0 0 0.2 0.2 {}
+T {0.5 pF: holds BIASN, small enough to settle in 100 ns} 560 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R5 w=1e-6 l=20e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 1 {name=l15 lab=IBIAS}
 C {lab_pin.sym} 500 230 0 1 {name=l16 lab=BIASNC}
@@ -86,10 +86,10 @@ C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RP w=1e-6 l=20e-6 model=rppd body=VSSA
 C {lab_pin.sym} 1800 170 0 1 {name=l37 lab=pd}
 C {lab_pin.sym} 1800 230 0 1 {name=l38 lab=BIASP}
 T {filter with CP} 1860 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CP model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 1 {name=l39 lab=VDDA}
 C {lab_pin.sym} 1800 630 0 1 {name=l40 lab=BIASP}
-T {0.94 pF: holds BIASP, small enough to settle in 100 ns} 1860 660 0 0 0.2 0.2 {}
+T {0.5 pF: holds BIASP, small enough to settle in 100 ns} 1860 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=R6 w=1e-6 l=20e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 1 {name=l41 lab=pcn}
 C {lab_pin.sym} 1800 1030 0 1 {name=l42 lab=BIASPC}

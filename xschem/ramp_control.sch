@@ -9,8 +9,9 @@ ramp_control.sch   preset, coarse, fine and DONE sequencing
 ------------------------------------------------------------} -400 -1200 0 0 0.4 0.4 {}
 T {PRESET lasts three inverter delays. TRIP is checked for the past-crossing case
 from the end of PRESET until c5 falls. F is set by the coarse trip, DONE by TRIP falling
-with F set, by TRIP in the window, or by EARLY low. TRIP stops COARSE through one gate and
-FINE through two.} -400 -1080 0 0 0.25 0.25 {}
+with F set, by TRIP in the window, or by EARLY low. The DONE latch holds through dl, not
+through DONE, because the next stage loads DONE too heavily for a short PRESET to clear it.
+TRIP stops COARSE through one gate and FINE through two.} -400 -1080 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=VDDD}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=VSSD}
 C {ipin.sym} -400 -720 0 0 {name=p3 lab=AMPLIFY}
@@ -35,30 +36,30 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=AMPLIFY}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSSD}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSSD}
 T {matches C1P} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MC2P l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MC2P l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l9 lab=VDDD}
 C {lab_pin.sym} -20 600 0 0 {name=l10 lab=c1}
 C {lab_pin.sym} 20 630 0 1 {name=l11 lab=c2}
 C {lab_pin.sym} 20 600 0 1 {name=l12 lab=VDDD}
-T {L 0.2u: slow stage, 0.35 ns in all} 60 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MC2N l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3u: slow stage, 0.35 ns in all} 60 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MC2N l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l13 lab=c2}
 C {lab_pin.sym} -20 1000 0 0 {name=l14 lab=c1}
 C {lab_pin.sym} 20 1030 0 1 {name=l15 lab=VSSD}
 C {lab_pin.sym} 20 1000 0 1 {name=l16 lab=VSSD}
-T {L 0.2u: slow stage} 60 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MC3P l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.3u: slow stage} 60 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MC3P l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l17 lab=VDDD}
 C {lab_pin.sym} 480 -200 0 0 {name=l18 lab=c2}
 C {lab_pin.sym} 520 -170 0 1 {name=l19 lab=c3}
 C {lab_pin.sym} 520 -200 0 1 {name=l20 lab=VDDD}
-T {L 0.2u: slow stage} 560 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MC3N l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3u: slow stage} 560 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MC3N l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l21 lab=c3}
 C {lab_pin.sym} 480 200 0 0 {name=l22 lab=c2}
 C {lab_pin.sym} 520 230 0 1 {name=l23 lab=VSSD}
 C {lab_pin.sym} 520 200 0 1 {name=l24 lab=VSSD}
-T {L 0.2u: slow stage} 560 260 0 0 0.2 0.2 {}
+T {L 0.3u: slow stage} 560 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MC4P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l25 lab=VDDD}
 C {lab_pin.sym} 480 600 0 0 {name=l26 lab=c3}
@@ -213,10 +214,10 @@ C {lab_pin.sym} 5120 -200 0 1 {name=l124 lab=VSSD}
 T {matches DN3} 5160 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 200 0 0 {name=MDN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 170 0 1 {name=l125 lab=d_s}
-C {lab_pin.sym} 5080 200 0 0 {name=l126 lab=DONE}
+C {lab_pin.sym} 5080 200 0 0 {name=l126 lab=dl}
 C {lab_pin.sym} 5120 230 0 1 {name=l127 lab=VSSD}
 C {lab_pin.sym} 5120 200 0 1 {name=l128 lab=VSSD}
-T {0.5u: holds DONE} 5160 260 0 0 0.2 0.2 {}
+T {0.5u: holds the latch} 5160 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 600 0 0 {name=MDP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5120 570 0 1 {name=l129 lab=VDDD}
 C {lab_pin.sym} 5080 600 0 0 {name=l130 lab=prb}
@@ -249,142 +250,154 @@ C {lab_pin.sym} 5620 600 0 1 {name=l148 lab=VDDD}
 T {dual of DN3, DN4} 5660 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1000 0 0 {name=MDP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 970 0 1 {name=l149 lab=d_p2}
-C {lab_pin.sym} 5580 1000 0 0 {name=l150 lab=DONE}
+C {lab_pin.sym} 5580 1000 0 0 {name=l150 lab=dl}
 C {lab_pin.sym} 5620 1030 0 1 {name=l151 lab=db}
 C {lab_pin.sym} 5620 1000 0 1 {name=l152 lab=VDDD}
 T {dual of DN5} 5660 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6100 -200 0 0 {name=MDOP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 -200 0 0 {name=MDLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6120 -230 0 1 {name=l153 lab=VDDD}
 C {lab_pin.sym} 6080 -200 0 0 {name=l154 lab=db}
-C {lab_pin.sym} 6120 -170 0 1 {name=l155 lab=DONE}
+C {lab_pin.sym} 6120 -170 0 1 {name=l155 lab=dl}
 C {lab_pin.sym} 6120 -200 0 1 {name=l156 lab=VDDD}
-T {NAND2: latched DONE or EARLY low} 6160 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6100 200 0 0 {name=MDOP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6120 170 0 1 {name=l157 lab=VDDD}
-C {lab_pin.sym} 6080 200 0 0 {name=l158 lab=EARLY}
-C {lab_pin.sym} 6120 230 0 1 {name=l159 lab=DONE}
-C {lab_pin.sym} 6120 200 0 1 {name=l160 lab=VDDD}
-T {2u: forced DONE at the EARLY edge} 6160 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6100 600 0 0 {name=MDON0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6120 570 0 1 {name=l161 lab=DONE}
+T {0.5u/0.3u: latch feedback kept off the loaded DONE line} 6160 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6100 200 0 0 {name=MDLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6120 170 0 1 {name=l157 lab=dl}
+C {lab_pin.sym} 6080 200 0 0 {name=l158 lab=db}
+C {lab_pin.sym} 6120 230 0 1 {name=l159 lab=VSSD}
+C {lab_pin.sym} 6120 200 0 1 {name=l160 lab=VSSD}
+T {matches DLP} 6160 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 600 0 0 {name=MDOP0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6120 570 0 1 {name=l161 lab=VDDD}
 C {lab_pin.sym} 6080 600 0 0 {name=l162 lab=db}
-C {lab_pin.sym} 6120 630 0 1 {name=l163 lab=do_s}
-C {lab_pin.sym} 6120 600 0 1 {name=l164 lab=VSSD}
-T {2u: 10 fF of DONE wire and the feedback} 6160 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6100 1000 0 0 {name=MDON1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6120 970 0 1 {name=l165 lab=do_s}
+C {lab_pin.sym} 6120 630 0 1 {name=l163 lab=DONE}
+C {lab_pin.sym} 6120 600 0 1 {name=l164 lab=VDDD}
+T {NAND2: latched DONE or EARLY low} 6160 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 1000 0 0 {name=MDOP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6120 970 0 1 {name=l165 lab=VDDD}
 C {lab_pin.sym} 6080 1000 0 0 {name=l166 lab=EARLY}
-C {lab_pin.sym} 6120 1030 0 1 {name=l167 lab=VSSD}
-C {lab_pin.sym} 6120 1000 0 1 {name=l168 lab=VSSD}
-T {matches DON0} 6160 1060 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6120 1030 0 1 {name=l167 lab=DONE}
+C {lab_pin.sym} 6120 1000 0 1 {name=l168 lab=VDDD}
+T {4u: forced DONE at the EARLY edge} 6160 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -200 0 0 {name=MDON0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 -230 0 1 {name=l169 lab=DONE}
+C {lab_pin.sym} 6580 -200 0 0 {name=l170 lab=db}
+C {lab_pin.sym} 6620 -170 0 1 {name=l171 lab=do_s}
+C {lab_pin.sym} 6620 -200 0 1 {name=l172 lab=VSSD}
+T {4u: the next stage's switches and comparators} 6660 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 200 0 0 {name=MDON1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 170 0 1 {name=l173 lab=do_s}
+C {lab_pin.sym} 6580 200 0 0 {name=l174 lab=EARLY}
+C {lab_pin.sym} 6620 230 0 1 {name=l175 lab=VSSD}
+C {lab_pin.sym} 6620 200 0 1 {name=l176 lab=VSSD}
+T {matches DON0} 6660 260 0 0 0.2 0.2 {}
 T {Ramp enables} 7360 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7400 -200 0 0 {name=MYP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7420 -230 0 1 {name=l169 lab=VDDD}
-C {lab_pin.sym} 7380 -200 0 0 {name=l170 lab=VALID}
-C {lab_pin.sym} 7420 -170 0 1 {name=l171 lab=y}
-C {lab_pin.sym} 7420 -200 0 1 {name=l172 lab=VDDD}
+C {lab_pin.sym} 7420 -230 0 1 {name=l177 lab=VDDD}
+C {lab_pin.sym} 7380 -200 0 0 {name=l178 lab=VALID}
+C {lab_pin.sym} 7420 -170 0 1 {name=l179 lab=y}
+C {lab_pin.sym} 7420 -200 0 1 {name=l180 lab=VDDD}
 T {NAND2: VALID after PRESET} 7460 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7400 200 0 0 {name=MYP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7420 170 0 1 {name=l173 lab=VDDD}
-C {lab_pin.sym} 7380 200 0 0 {name=l174 lab=prb}
-C {lab_pin.sym} 7420 230 0 1 {name=l175 lab=y}
-C {lab_pin.sym} 7420 200 0 1 {name=l176 lab=VDDD}
+C {lab_pin.sym} 7420 170 0 1 {name=l181 lab=VDDD}
+C {lab_pin.sym} 7380 200 0 0 {name=l182 lab=prb}
+C {lab_pin.sym} 7420 230 0 1 {name=l183 lab=y}
+C {lab_pin.sym} 7420 200 0 1 {name=l184 lab=VDDD}
 T {matches YP0} 7460 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7400 600 0 0 {name=MYN0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7420 570 0 1 {name=l177 lab=y}
-C {lab_pin.sym} 7380 600 0 0 {name=l178 lab=VALID}
-C {lab_pin.sym} 7420 630 0 1 {name=l179 lab=y_s}
-C {lab_pin.sym} 7420 600 0 1 {name=l180 lab=VSSD}
+C {lab_pin.sym} 7420 570 0 1 {name=l185 lab=y}
+C {lab_pin.sym} 7380 600 0 0 {name=l186 lab=VALID}
+C {lab_pin.sym} 7420 630 0 1 {name=l187 lab=y_s}
+C {lab_pin.sym} 7420 600 0 1 {name=l188 lab=VSSD}
 T {stacked pair, 2u each} 7460 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7400 1000 0 0 {name=MYN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7420 970 0 1 {name=l181 lab=y_s}
-C {lab_pin.sym} 7380 1000 0 0 {name=l182 lab=prb}
-C {lab_pin.sym} 7420 1030 0 1 {name=l183 lab=VSSD}
-C {lab_pin.sym} 7420 1000 0 1 {name=l184 lab=VSSD}
+C {lab_pin.sym} 7420 970 0 1 {name=l189 lab=y_s}
+C {lab_pin.sym} 7380 1000 0 0 {name=l190 lab=prb}
+C {lab_pin.sym} 7420 1030 0 1 {name=l191 lab=VSSD}
+C {lab_pin.sym} 7420 1000 0 1 {name=l192 lab=VSSD}
 T {matches YN0} 7460 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7900 -200 0 0 {name=MCP0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7920 -230 0 1 {name=l185 lab=VDDD}
-C {lab_pin.sym} 7880 -200 0 0 {name=l186 lab=TRIP}
-C {lab_pin.sym} 7920 -170 0 1 {name=l187 lab=c_s0}
-C {lab_pin.sym} 7920 -200 0 1 {name=l188 lab=VDDD}
+C {lab_pin.sym} 7920 -230 0 1 {name=l193 lab=VDDD}
+C {lab_pin.sym} 7880 -200 0 0 {name=l194 lab=TRIP}
+C {lab_pin.sym} 7920 -170 0 1 {name=l195 lab=c_s0}
+C {lab_pin.sym} 7920 -200 0 1 {name=l196 lab=VDDD}
 T {NOR4 pull-up, four in series, 5u each} 7960 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7900 200 0 0 {name=MCP1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7920 170 0 1 {name=l189 lab=c_s0}
-C {lab_pin.sym} 7880 200 0 0 {name=l190 lab=f}
-C {lab_pin.sym} 7920 230 0 1 {name=l191 lab=c_s1}
-C {lab_pin.sym} 7920 200 0 1 {name=l192 lab=VDDD}
+C {lab_pin.sym} 7920 170 0 1 {name=l197 lab=c_s0}
+C {lab_pin.sym} 7880 200 0 0 {name=l198 lab=f}
+C {lab_pin.sym} 7920 230 0 1 {name=l199 lab=c_s1}
+C {lab_pin.sym} 7920 200 0 1 {name=l200 lab=VDDD}
 T {matches CP0} 7960 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7900 600 0 0 {name=MCP2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7920 570 0 1 {name=l193 lab=c_s1}
-C {lab_pin.sym} 7880 600 0 0 {name=l194 lab=DONE}
-C {lab_pin.sym} 7920 630 0 1 {name=l195 lab=c_s2}
-C {lab_pin.sym} 7920 600 0 1 {name=l196 lab=VDDD}
+C {lab_pin.sym} 7920 570 0 1 {name=l201 lab=c_s1}
+C {lab_pin.sym} 7880 600 0 0 {name=l202 lab=DONE}
+C {lab_pin.sym} 7920 630 0 1 {name=l203 lab=c_s2}
+C {lab_pin.sym} 7920 600 0 1 {name=l204 lab=VDDD}
 T {matches CP0} 7960 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7900 1000 0 0 {name=MCP3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7920 970 0 1 {name=l197 lab=c_s2}
-C {lab_pin.sym} 7880 1000 0 0 {name=l198 lab=y}
-C {lab_pin.sym} 7920 1030 0 1 {name=l199 lab=COARSE}
-C {lab_pin.sym} 7920 1000 0 1 {name=l200 lab=VDDD}
+C {lab_pin.sym} 7920 970 0 1 {name=l205 lab=c_s2}
+C {lab_pin.sym} 7880 1000 0 0 {name=l206 lab=y}
+C {lab_pin.sym} 7920 1030 0 1 {name=l207 lab=COARSE}
+C {lab_pin.sym} 7920 1000 0 1 {name=l208 lab=VDDD}
 T {y arrives last, next to the output} 7960 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8400 -200 0 0 {name=MCN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 -230 0 1 {name=l201 lab=COARSE}
-C {lab_pin.sym} 8380 -200 0 0 {name=l202 lab=y}
-C {lab_pin.sym} 8420 -170 0 1 {name=l203 lab=VSSD}
-C {lab_pin.sym} 8420 -200 0 1 {name=l204 lab=VSSD}
+C {lab_pin.sym} 8420 -230 0 1 {name=l209 lab=COARSE}
+C {lab_pin.sym} 8380 -200 0 0 {name=l210 lab=y}
+C {lab_pin.sym} 8420 -170 0 1 {name=l211 lab=VSSD}
+C {lab_pin.sym} 8420 -200 0 1 {name=l212 lab=VSSD}
 T {0.5u: no hurry} 8460 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8400 200 0 0 {name=MCN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 170 0 1 {name=l205 lab=COARSE}
-C {lab_pin.sym} 8380 200 0 0 {name=l206 lab=f}
-C {lab_pin.sym} 8420 230 0 1 {name=l207 lab=VSSD}
-C {lab_pin.sym} 8420 200 0 1 {name=l208 lab=VSSD}
+C {lab_pin.sym} 8420 170 0 1 {name=l213 lab=COARSE}
+C {lab_pin.sym} 8380 200 0 0 {name=l214 lab=f}
+C {lab_pin.sym} 8420 230 0 1 {name=l215 lab=VSSD}
+C {lab_pin.sym} 8420 200 0 1 {name=l216 lab=VSSD}
 T {0.5u: no hurry} 8460 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8400 600 0 0 {name=MCN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 570 0 1 {name=l209 lab=COARSE}
-C {lab_pin.sym} 8380 600 0 0 {name=l210 lab=DONE}
-C {lab_pin.sym} 8420 630 0 1 {name=l211 lab=VSSD}
-C {lab_pin.sym} 8420 600 0 1 {name=l212 lab=VSSD}
+C {lab_pin.sym} 8420 570 0 1 {name=l217 lab=COARSE}
+C {lab_pin.sym} 8380 600 0 0 {name=l218 lab=DONE}
+C {lab_pin.sym} 8420 630 0 1 {name=l219 lab=VSSD}
+C {lab_pin.sym} 8420 600 0 1 {name=l220 lab=VSSD}
 T {0.5u: forced stop} 8460 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8400 1000 0 0 {name=MCN3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 970 0 1 {name=l213 lab=COARSE}
-C {lab_pin.sym} 8380 1000 0 0 {name=l214 lab=TRIP}
-C {lab_pin.sym} 8420 1030 0 1 {name=l215 lab=VSSD}
-C {lab_pin.sym} 8420 1000 0 1 {name=l216 lab=VSSD}
+C {lab_pin.sym} 8420 970 0 1 {name=l221 lab=COARSE}
+C {lab_pin.sym} 8380 1000 0 0 {name=l222 lab=TRIP}
+C {lab_pin.sym} 8420 1030 0 1 {name=l223 lab=VSSD}
+C {lab_pin.sym} 8420 1000 0 1 {name=l224 lab=VSSD}
 T {1.5u: coarse trip stops COARSE in one gate} 8460 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8900 -200 0 0 {name=MFIP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8920 -230 0 1 {name=l217 lab=VDDD}
-C {lab_pin.sym} 8880 -200 0 0 {name=l218 lab=DONE}
-C {lab_pin.sym} 8920 -170 0 1 {name=l219 lab=f_i}
-C {lab_pin.sym} 8920 -200 0 1 {name=l220 lab=VDDD}
+C {lab_pin.sym} 8920 -230 0 1 {name=l225 lab=VDDD}
+C {lab_pin.sym} 8880 -200 0 0 {name=l226 lab=DONE}
+C {lab_pin.sym} 8920 -170 0 1 {name=l227 lab=f_i}
+C {lab_pin.sym} 8920 -200 0 1 {name=l228 lab=VDDD}
 T {NOR2 pull-up, series pair} 8960 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8900 200 0 0 {name=MFIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8920 170 0 1 {name=l221 lab=f_i}
-C {lab_pin.sym} 8880 200 0 0 {name=l222 lab=tb}
-C {lab_pin.sym} 8920 230 0 1 {name=l223 lab=FINE}
-C {lab_pin.sym} 8920 200 0 1 {name=l224 lab=VDDD}
+C {lab_pin.sym} 8920 170 0 1 {name=l229 lab=f_i}
+C {lab_pin.sym} 8880 200 0 0 {name=l230 lab=tb}
+C {lab_pin.sym} 8920 230 0 1 {name=l231 lab=FINE}
+C {lab_pin.sym} 8920 200 0 1 {name=l232 lab=VDDD}
 T {tb next to the output} 8960 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8900 600 0 0 {name=MFIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8920 570 0 1 {name=l225 lab=FINE}
-C {lab_pin.sym} 8880 600 0 0 {name=l226 lab=DONE}
-C {lab_pin.sym} 8920 630 0 1 {name=l227 lab=VSSD}
-C {lab_pin.sym} 8920 600 0 1 {name=l228 lab=VSSD}
+C {lab_pin.sym} 8920 570 0 1 {name=l233 lab=FINE}
+C {lab_pin.sym} 8880 600 0 0 {name=l234 lab=DONE}
+C {lab_pin.sym} 8920 630 0 1 {name=l235 lab=VSSD}
+C {lab_pin.sym} 8920 600 0 1 {name=l236 lab=VSSD}
 T {0.5u: forced stop} 8960 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8900 1000 0 0 {name=MFIN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8920 970 0 1 {name=l229 lab=FINE}
-C {lab_pin.sym} 8880 1000 0 0 {name=l230 lab=tb}
-C {lab_pin.sym} 8920 1030 0 1 {name=l231 lab=VSSD}
-C {lab_pin.sym} 8920 1000 0 1 {name=l232 lab=VSSD}
+C {lab_pin.sym} 8920 970 0 1 {name=l237 lab=FINE}
+C {lab_pin.sym} 8880 1000 0 0 {name=l238 lab=tb}
+C {lab_pin.sym} 8920 1030 0 1 {name=l239 lab=VSSD}
+C {lab_pin.sym} 8920 1000 0 1 {name=l240 lab=VSSD}
 T {1.5u: second trip stops FINE} 8960 1060 0 0 0.2 0.2 {}
 T {Estimated wire loads} 10160 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 10200 -200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 10200 -230 0 1 {name=l233 lab=DONE}
-C {lab_pin.sym} 10200 -170 0 1 {name=l234 lab=VSSD}
+C {lab_pin.sym} 10200 -230 0 1 {name=l241 lab=DONE}
+C {lab_pin.sym} 10200 -170 0 1 {name=l242 lab=VSSD}
 T {DONE 10 fF, PRESET 10 fF, COARSE and FINE 3 fF} 10260 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 10200 200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 10200 170 0 1 {name=l235 lab=PRESET}
-C {lab_pin.sym} 10200 230 0 1 {name=l236 lab=VSSD}
+C {lab_pin.sym} 10200 170 0 1 {name=l243 lab=PRESET}
+C {lab_pin.sym} 10200 230 0 1 {name=l244 lab=VSSD}
 C {sg13g2_pr/cap_cpara.sym} 10200 600 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 10200 570 0 1 {name=l237 lab=COARSE}
-C {lab_pin.sym} 10200 630 0 1 {name=l238 lab=VSSD}
+C {lab_pin.sym} 10200 570 0 1 {name=l245 lab=COARSE}
+C {lab_pin.sym} 10200 630 0 1 {name=l246 lab=VSSD}
 C {sg13g2_pr/cap_cpara.sym} 10200 1000 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 10200 970 0 1 {name=l239 lab=FINE}
-C {lab_pin.sym} 10200 1030 0 1 {name=l240 lab=VSSD}
+C {lab_pin.sym} 10200 970 0 1 {name=l247 lab=FINE}
+C {lab_pin.sym} 10200 1030 0 1 {name=l248 lab=VSSD}
