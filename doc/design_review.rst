@@ -44,8 +44,9 @@ The table gives the findings of the first review.
      - serious
      - Stage 2 and 3 top plates at VCMX (0.72·VDDA), stage 1 at TAP12, so
        every detector sees 0.75 to 0.80 V at 1.08 V.
-     - Rows ``zcd_tail_margin`` and ``zcd_trip_delay`` (``zcd_headroom``,
-       three corners).
+     - Rows ``zcd_tail_margin``, ``zcd_trip_delay`` and ``zcd_dynamic_delay``
+       (``zcd_headroom``, three corners). The delay from the detector's own
+       switching point is 0.59 ns at ss_cold and stays open.
    * - R3
      - PMOS-input stage-1 comparators with references near 0.54 V see their
        ±0.1 V thresholds shrink to about ±24 mV.

@@ -152,3 +152,29 @@ In `lag` at ss_cold, DONE1 no longer rises after the input first steps, so
 the bench reads no lag. The single-phase `stage_timing` bench, which starts
 from an operating point, meets its rows at the same corner. The cause has not
 been found, and the row stays open.
+
+## 18 Loop overshoot and forced DONEs in the first stop path
+
+The first cells forced DONE on the +0.46 V residue at tt and on all three
+residues at ss_cold, and the fine overshoot reached -130 mV at tt, beyond what
+the trim can null. The coarse sources' cascode node kept feeding OUT after the
+stop, and the weak-inversion mirrors moved their current with the drain
+voltage. The coarse sources now have no cascode and run from the cascode bias
+lines in strong inversion, `ramp_control` stops COARSE through one gate and
+FINE through two, and the detector carries a built-in 30 mV offset so that the
+fine trip comes early. The loop now meets its rows with at least 0.65 ns of
+margin, with overshoot of -7 to -69 mV over the three corners. The detector's
+own delay is still 0.59 ns at ss_cold, and that row stays open.
+
+## 19 DONE1 stuck high with stage 2 attached
+
+In the stage bench with a full stage 2, DONE1 stayed high, because the DONE
+latch held itself through the loaded DONE output and the 0.25 ns preset could
+not pull it down. The latch now holds through an internal inverter.
+
+## 20 Bias lines still settling after the power-up
+
+With 2.4 pF of decoupling behind RC filters, BIASP drifted by 267 mV over the
+first 140 ns of the stage bench, and the first ramps ran several times too
+fast. The decoupling is now 0.5 pF on BIASN and BIASP and 0.94 pF on the
+cascode lines, which settle in about 130 ns.
