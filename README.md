@@ -41,7 +41,8 @@ ran. Rows marked open stand in `signoff/pending` with their reason.
 | logic_bench, logic_reset | 0, 0 | 0 failures of 385 checks, 0 unknown outputs | RTL | met |
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, ≥ 0, ≥ 0, ≥ 5 % | 0, 0.165 ns, 0.126 ns, 5 % | slow, fast | met |
 | zcd_tail_margin | at least 50 mV | 55.6 mV (ss_cold) to 323 mV | all | met |
-| zcd_trip_delay | at most 0.25 ns | -0.024 ns worst (ss_cold), tripping before the crossing by the built-in offset | all | met |
+| zcd_trip_delay | at most 0.25 ns | -0.023 ns worst (ss_cold), tripping before the crossing by the built-in offset | all | met |
+| zcd_dynamic_delay | at most 0.25 ns | 0.594 ns (ss_cold), from the detector's own switching point | all | open |
 | comparator_threshold | at most 60 mV | 4.4 mV | all | met |
 | trim_step_stage1, trim_step_stage23 | 1.1 to 1.5 mV | 1.334 to 1.349 mV, 1.331 to 1.350 mV | all, 3 samples | met |
 | trim_low_end, trim_high_end | ≤ -40 mV, ≥ +100 mV | -50.1 mV, +118.2 mV | all, 3 samples | met |
@@ -51,13 +52,12 @@ ran. Rows marked open stand in `signoff/pending` with their reason.
 | boot_spread | at most 30 Ω | 25.3 Ω (ss_cold) | all | met |
 | feedback_switch_r, vcm_switch_r | at most 100 Ω | 57.5 Ω, 51.2 Ω (ss_cold) | all | met |
 | flash_threshold | at most 25 mV | 6.5 mV (ff_hot) | all | met |
-| clock_nonoverlap | at least 0.15 ns | 0.45 ns (ss_cold) | all | see the CI run |
-| lag_spread | at most 0.5 mV | no value, DONE1 stops at ss_cold | ss_cold | open |
+| clock_nonoverlap | at least 0.15 ns | 0.190 ns (ff_hot) | all | met |
+| lag_spread | at most 0.5 mV | 1.13 mV | ss_cold | open |
 
-The values come from the sign-off run of 2026-12-25 at 07:47 UTC on the
-schematics (`signoff run signoff/okapipe.toml`, cells as committed with this
-README), except clock_nonoverlap, whose value is from `signoff sim ...
-clock_phases --corner ss_cold` of the same day.
+The values come from the CI run of 2026-12-25 at 08:27 UTC on a clean clone
+(`.ci/run`, which ends with `signoff run signoff/okapipe.toml`), on the
+schematics. That run ended SIGNOFF OPEN.
 
 ## 3 Use
 

@@ -146,12 +146,12 @@ the Icarus shim had already advanced past it, at the TRIM_LOAD edge. This is
 open. The whole core also costs about 60 CPU seconds a clock (section 5 of the
 README), so the whole-ADC benches are written but not run in CI.
 
-## 17 Stage 1 stops at ss_cold in a multi-cycle run
+## 17 Stage 1 stopped at ss_cold in a multi-cycle run
 
-In `lag` at ss_cold, DONE1 no longer rises after the input first steps, so
-the bench reads no lag. The single-phase `stage_timing` bench, which starts
-from an operating point, meets its rows at the same corner. The cause has not
-been found, and the row stays open.
+In `lag` at ss_cold, DONE1 no longer rose after the input first stepped, so
+the bench read no lag, while the single-phase `stage_timing` bench met its
+rows at the same corner. The DONE latch fix of section 19 cured it, and the
+bench now reads a spread of 1.13 mV.
 
 ## 18 Loop overshoot and forced DONEs in the first stop path
 
