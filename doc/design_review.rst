@@ -12,7 +12,9 @@ okapipe design review results
 The architecture was reviewed twice by reading and hand calculation, before
 any circuit existed. Each finding below is a concrete failing case. The fix is
 now part of the design, and a bench or row of ``signoff/okapipe.toml`` holds it.
-Rows that are not built yet stand in ``signoff/pending``.
+Rows that are not built yet stand in ``signoff/pending``. Figures quoted
+below come from the CI run of 2026-12-25 at 08:27 UTC (``.ci/run`` on a clean
+clone, schematics).
 
 2 First review
 ==============

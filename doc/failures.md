@@ -4,7 +4,11 @@
 
 # okapipe design failures
 
-Each entry names the block, what was seen, the cause and the fix.
+Each entry names the block, what was seen, the cause and the fix. Figures
+that describe a failure come from `signoff sim` runs of the bench named in
+the entry on 2026-12-25, on the schematics. Figures that describe the state
+after a fix come from the CI run of 2026-12-25 at 08:27 UTC (`.ci/run` on a
+clean clone), where that run covers the row.
 
 ## 1 Logic in d_cosim counted two clock edges per period
 
