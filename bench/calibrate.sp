@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/bench/adc_fixture.spice
-.model logic d_cosim simulation="ivlng" delay=10p
+.model logic d_cosim simulation="ivlng" delay=200p
 + sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
 
 * ------------------------------------------------------------------------------
@@ -28,12 +28,21 @@ vvinn vinn_src 0 {vcm_in}
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13)
 + v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20)
++ v(xcore.phi1e) v(xcore.phi2e) v(xcore.done1) v(xcore.done2) v(xcore.done3)
+
+.tran 20p 1.65u uic
 
 .control
-tran 20p 1.65u
+set xtrtol=7
+run
+let phi1e = v(xcore.phi1e)
+let phi2e = v(xcore.phi2e)
+let done1 = v(xcore.done1)
+let done2 = v(xcore.done2)
+let done3 = v(xcore.done3)
 set wr_singlescale
 set wr_vecnames
-wrdata calibrate.dat clk_pad rst_n cal_done cal_range trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20
+wrdata calibrate.dat clk_pad rst_n cal_done cal_range trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 phi1e phi2e done1 done2 done3
 let residue1 = v(xcore.out1p) - v(xcore.out1n)
 meas tran r1a find residue1 at=1.59345u
 meas tran r1b find residue1 at=1.60595u
@@ -42,9 +51,11 @@ meas tran r1d find residue1 at=1.63095u
 meas tran range_v find v(cal_range) at=1.64u
 meas tran done_v find v(cal_done) at=1.64u
 let offset1 = 250*(r1a + r1b + r1c + r1d)
+let offset1_error = abs(offset1)
 let range_flag = range_v > 0.5
 let done_flag = done_v > 0.5
 echo "offset1_mv = $&offset1"
+echo "offset1_error_mv = $&offset1_error"
 echo "cal_range = $&range_flag"
 echo "cal_done = $&done_flag"
 rusage totiter cputime

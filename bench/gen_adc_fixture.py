@@ -48,6 +48,12 @@ TEXT = f"""* -------------------------------------------------------------------
 * every node gets 1 Tohm to ground.
 .option rshunt=1e12
 
+* Whole-core settings. The deck's own options follow the sign-off header, so
+* these win over its reltol=1e-4: gear at reltol=1e-3 with the KLU solver, and
+* every deck sets xtrtol=7 before its transient, because the bridges would
+* otherwise cut trtol to 1 for the whole circuit.
+.option method=gear reltol=1e-3 klu
+
 * ------------------------------------------------------------------------------
 * Fixture parameters
 * ------------------------------------------------------------------------------

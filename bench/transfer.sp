@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/bench/adc_fixture.spice
-.model logic d_cosim simulation="ivlng" delay=10p
+.model logic d_cosim simulation="ivlng" delay=200p
 + sim_args=["$ROOT/build/rtl/adc_logic.vvp" "+trim1=38" "+trim2=38" "+trim3=38"]
 
 * ------------------------------------------------------------------------------
@@ -27,6 +27,7 @@ vvinn vinn_src 0 pwl(0 {vcm_in + 0.2125} {ramp_start} {vcm_in + 0.2125} {ramp_st
 .save v(clk_pad) v(vinp) v(vinn) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 
 .control
+set xtrtol=7
 tran 100p 1.05u uic
 set wr_singlescale
 set wr_vecnames

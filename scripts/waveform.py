@@ -52,6 +52,11 @@ def rising_edges(times, values, threshold):
     return edges
 
 
+def falling_edges(times, values, threshold):
+    """Times at which values cross threshold downwards, interpolated."""
+    return rising_edges(times, [-value for value in values], -threshold)
+
+
 def value_at(times, values, when):
     """Linear interpolation of values at time when."""
     if not times[0] <= when <= times[-1]:

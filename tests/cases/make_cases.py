@@ -62,6 +62,41 @@ def calibration_case(name, trims):
     write(name, ["time", "clk_pad", "rst_n"] + TRIMS, clock_rows(len(trims), extra))
 
 
+def pwl_at(points, when):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= when <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def pulses(spans, stop, edge=50e-12):
+    """A 0/HIGH waveform, high over each (rise, fall) span."""
+    points = [(0.0, 0.0)]
+    for rise, fall in spans:
+        points += [(rise, 0.0), (rise + edge, HIGH), (fall, HIGH), (fall + edge, 0.0)]
+    return points + [(stop, 0.0)]
+
+
+def done_case(name, offsets):
+    """Early phases of both clock halves, and each stage's DONE rising at its
+    offset from the fall of its early phase (None: it never rises). DONE
+    falls 0.3 ns into the next amplify phase, at the preset."""
+    stop = (len(offsets[1]) + 1) * PERIOD
+    early = {"phi2e": [(k * PERIOD + 0.2e-9, k * PERIOD + 6.0e-9) for k in range(len(offsets[1]))],
+             "phi1e": [(k * PERIOD + 6.45e-9, k * PERIOD + 12.25e-9) for k in range(len(offsets[1]))]}
+    phase = {1: "phi2e", 2: "phi1e", 3: "phi2e"}
+    columns = {"phi1e": pulses(early["phi1e"], stop), "phi2e": pulses(early["phi2e"], stop)}
+    for stage, stage_offsets in offsets.items():
+        spans = []
+        for (rise, fall), offset in zip(early[phase[stage]], stage_offsets):
+            if offset is not None:
+                spans.append((fall + offset, rise + PERIOD + 0.3e-9))
+        columns[f"done{stage}"] = pulses(spans, stop)
+    times = sorted({time for points in columns.values() for time, _ in points})
+    names = ["phi1e", "phi2e", "done1", "done2", "done3"]
+    write(name, ["time"] + names, [[time] + [pwl_at(columns[n], time) for n in names] for time in times])
+
+
 if __name__ == "__main__":
     # rising ramp, every code once, one code of error nowhere
     ramp_case("ramp_ordered.dat", [10, 11, 12, 12, 13, 14, 15])
@@ -83,6 +118,14 @@ if __name__ == "__main__":
         (64, 64, 64), (64, 64, 64), (64, 64, 20), (64, 64, 21), (64, 90, 21),
         (64, 91, 21), (64, 90, 21), (64, 90, 40), (64, 90, 33), (64, 90, 40), (64, 90, 41),
     ])
+
+    # stage 1 forced once and least margin 0.3 ns after 0.5 ns, stage 2 never
+    # forced with 0.8 ns least, stage 3 missing once with 0.2 ns before 0.4 ns
+    done_case("dones_mixed.dat", {
+        1: [-0.5e-9, -0.3e-9, 0.05e-9],
+        2: [-1.0e-9, -0.8e-9, -0.9e-9],
+        3: [-0.2e-9, None, -0.4e-9],
+    })
 
     (HERE / "garbled.dat").write_text("time clk_pad dout5\n0 0 0\n1e-9 1.2 nan?\n")
     (HERE / "no_header.dat").write_text("0 0 0\n1e-9 1.2 0\n")

@@ -1,0 +1,54 @@
+ramp_segment: whole ADC with loaded trim codes on one segment of a ramp
+* ------------------------------------------------------------------------------
+* ramp_segment.sp   one segment of a whole-ADC input ramp
+* ------------------------------------------------------------------------------
+* bench/calramp.py runs several of these side by side. It sets the segment's
+* ends and sample count as parameters and the trim codes as plusargs.
+
+.include $ROOT/bench/adc_fixture.spice
+.model logic d_cosim simulation="ivlng" delay=200p
++ sim_args=["$ROOT/build/rtl/adc_logic.vvp" "+trim1=64" "+trim2=64" "+trim3=64"]
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+* The input holds the segment's first level through the power-up and eight
+* warm-up conversions, ramps, and then holds its last level while the
+* pipeline empties.
+.param trim_load_level = {vddd}
+.param rst_time        = 50n
+.param segment_low     = -0.025         $ differential, V
+.param segment_high    = 0.025
+.param samples         = 8
+.param warm_up         = 8
+.param ramp_start      = {150n + warm_up*period}
+.param ramp_stop       = {ramp_start + samples*period}
+.param stop_time       = {ramp_stop + 7*period}
+
+vvinp vinp_src 0 pwl(0 {vcm_in + segment_low/2} {ramp_start} {vcm_in + segment_low/2}
++ {ramp_stop} {vcm_in + segment_high/2})
+vvinn vinn_src 0 pwl(0 {vcm_in - segment_low/2} {ramp_start} {vcm_in - segment_low/2}
++ {ramp_stop} {vcm_in - segment_high/2})
+
+* ------------------------------------------------------------------------------
+* Saved nodes and run
+* ------------------------------------------------------------------------------
+.save v(clk_pad) v(vinp) v(vinn) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xcore.phi1e) v(xcore.phi2e) v(xcore.done1) v(xcore.done2) v(xcore.done3)
+
+.tran 20p {stop_time} uic
+
+.control
+set xtrtol=7
+run
+let phi1e = v(xcore.phi1e)
+let phi2e = v(xcore.phi2e)
+let done1 = v(xcore.done1)
+let done2 = v(xcore.done2)
+let done3 = v(xcore.done3)
+set wr_singlescale
+set wr_vecnames
+wrdata segment.dat clk_pad vinp vinn dout5 dout4 dout3 dout2 dout1 dout0 phi1e phi2e done1 done2 done3
+rusage totiter cputime
+.endc
+.end
