@@ -9,9 +9,10 @@ zcd.sch   zero-crossing detector, preamplifier into inverters
 ------------------------------------------------------------} -400 -1000 0 0 0.4 0.4 {}
 T {The enable switches sit in the tail drains, so the tail gates never swing and BIASN
 is not kicked. o2 is held low for three slow inverter delays after ENABLE rises,
-because the pair is off until the bottom plates lift the VX common mode. M1 has two
-fingers fewer than M2, so TRIP switches 10 to 25 mV above zero and the fine trip comes
-earlier, which cancels most of the stop delay.} -400 -880 0 0 0.25 0.25 {}
+because the pair is off until the bottom plates lift the VX common mode. The pair is
+balanced: a built-in offset that cancels the stop delay at one corner trips a quarter
+nanosecond early at another. The second stage runs at three times its first current
+so that o2 slews fast, which cuts the coarse overshoot that the fine ramp must undo.} -400 -880 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -660 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -620 0 0 {name=p3 lab=VXP}
@@ -81,23 +82,23 @@ T {Preamplifier, rppd loads} 560 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=1e-6 l=8e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 600 30 0 1 {name=l42 lab=a}
-T {2.1 kohm: gain near 5, keeps a and b above 0.75 V} 640 -20 0 0 0.2 0.2 {}
+T {2.1 kohm: gain near 3, keeps a and b above 0.75 V} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=1e-6 l=8e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l43 lab=VDDA}
 C {lab_pin.sym} 1000 30 0 1 {name=l44 lab=b}
 T {matches R1} 1040 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l45 lab=a}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=VXP}
 C {lab_pin.sym} 620 230 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 620 200 0 1 {name=l48 lab=VSSA}
-T {W 16u, 4 fingers: 10 to 25 mV built-in offset} 660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 20u, 5 fingers: matches M2, no built-in offset (R11)} 660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l49 lab=b}
 C {lab_pin.sym} 980 200 0 0 {name=l50 lab=VXN}
 C {lab_pin.sym} 1020 230 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} 1020 200 0 1 {name=l52 lab=VSSA}
-T {W 24u L 0.13u: near weak inversion, low Vgs for tail headroom} 1060 180 0 0 0.2 0.2 {}
+T {W 20u L 0.13u: near weak inversion, low Vgs for tail headroom} 1060 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 780 400 0 0 {name=l54 lab=en}
@@ -117,7 +118,7 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l61 lab=VDDA}
 C {lab_pin.sym} 1380 0 0 0 {name=l62 lab=c}
 C {lab_pin.sym} 1420 30 0 1 {name=l63 lab=c}
 C {lab_pin.sym} 1420 0 0 1 {name=l64 lab=VDDA}
-T {W 2u: light mirror node at 40 uA a side} 1460 -20 0 0 0.2 0.2 {}
+T {W 2u: light mirror node at 120 uA a side} 1460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l65 lab=VDDA}
 C {lab_pin.sym} 1780 0 0 0 {name=l66 lab=c}
@@ -136,18 +137,18 @@ C {lab_pin.sym} 1780 200 0 0 {name=l74 lab=a}
 C {lab_pin.sym} 1820 230 0 1 {name=l75 lab=tail2}
 C {lab_pin.sym} 1820 200 0 1 {name=l76 lab=VSSA}
 T {matches M3} 1860 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MS2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MS2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l77 lab=tail2}
 C {lab_pin.sym} 1580 400 0 0 {name=l78 lab=en}
 C {lab_pin.sym} 1620 430 0 1 {name=l79 lab=ts2}
 C {lab_pin.sym} 1620 400 0 1 {name=l80 lab=VSSA}
-T {W 8u: under 10 mV at 80 uA} 1660 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MT2 l=0.3u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 16u: under 10 mV at 240 uA} 1660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MT2 l=0.3u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l81 lab=ts2}
 C {lab_pin.sym} 1580 600 0 0 {name=l82 lab=BIASN}
 C {lab_pin.sym} 1620 630 0 1 {name=l83 lab=VSSA}
 C {lab_pin.sym} 1620 600 0 1 {name=l84 lab=VSSA}
-T {W 32u L 0.3u: 16 units, 80 uA for slew on o2} 1660 580 0 0 0.2 0.2 {}
+T {W 96u L 0.3u: 48 units, 240 uA: o2 slews in 0.1 ns (R15)} 1660 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l85 lab=o2}
 C {lab_pin.sym} 2180 200 0 0 {name=l86 lab=e5}

@@ -182,3 +182,53 @@ With 2.4 pF of decoupling behind RC filters, BIASP drifted by 267 mV over the
 first 140 ns of the stage bench, and the first ramps ran several times too
 fast. The decoupling is now 0.5 pF on BIASN and BIASP and 0.94 pF on the
 cascode lines, which settle in about 130 ns.
+
+## 21 Forced DONE on every conversion of stages 1 and 2 in the whole core
+
+In the cost bench at tt, stages 1 and 2 ended all 11 judged conversions on
+the forced DONE (margin -0.19 ns), while the short stage bench showed 0.65 ns
+to spare. With VX saved in the core, the coarse trip came at VX = +70 mV
+and VX peaked near +100 mV, and the fine ramp moved VX back at only about
+31 mV/ns, so VX was still 2 to 11 mV from zero at the early edge. Two causes
+add up. The detector took 0.47 ns from its own switching point at tt (0.59 ns
+at ss_cold), which sets the coarse overshoot. And in the core each stage's
+OUT also carries the next stage's Cs and Cf, about twice the load that the
+fine sources were sized for on the short bench, so the fine slope was about
+two thirds of the plan.
+
+The detector's second stage now runs at three times its first current with
+a balanced input pair (see section 22), and the fine sources have 8 units
+instead of 5. In the cost bench at tt (`signoff sim ... cost --corner tt`,
+finished 11:48 UTC, on a copy with VX saved), every DONE of stages 1 and 2 came from
+the fine trip, with 0.57 and 0.34 ns of margin, and VX at the stop was -11
+to -13 mV in stage 1. The same run at ss_cold (finished 11:54 UTC) still forced every
+DONE of stages 1 and 2: the coarse peak reached 125 to 141 mV, and the fine
+ramp needs about 3.3 ns to undo it. That case is open (signoff/pending) and
+needs a smaller coarse overshoot, not more fine current.
+
+## 22 Detector delay from its own switching point
+
+`zcd_dynamic_delay` asks for 0.25 ns. The detector's preamplifier has gain
+near 3 only, since with rppd loads the gain is gm/Id times the load drop,
+and its mirror stage leaves o2 slow and only a little below the output
+inverter's threshold. Attempts, each on `zcd_headroom` at tt (0.471 ns
+before):
+
+1. Balanced pair and twice the second-stage devices: 0.50 ns.
+2. A second resistive gain stage before the mirror stage: 0.47 ns.
+3. A smaller mirror PMOS: 0.47 to 0.54 ns.
+4. Second-stage tail at twice its current: 0.400 ns, offset 18.6 mV.
+5. Positive feedback from the first inverter back to o2: slower, with 0.6 to
+   1.0 ns of hysteresis.
+6. A stronger PMOS in the first output inverter: no change.
+7. Balanced pair with the second-stage tail at three times its current, as
+   now committed: 0.400 ns at tt, 0.532 ns at ss_cold and 0.334 ns at ff_hot
+   (`signoff sim ... zcd_headroom`, 11:49 UTC).
+
+The built-in offset of the unbalanced pair is gone. It made the fine trip
+0.17 to 0.19 ns early at tt and ff_hot (the over-compensation of the
+review), and `zcd_trip_delay` now reads +0.046, +0.225 and +0.017 ns at the
+three corners. The row `zcd_dynamic_delay` stays open with 0.532 ns at
+ss_cold as its best figure; a faster detector needs a different topology
+(a latch-assisted or continuous-time two-stage comparator with active
+loads), not more current in this one.
