@@ -49,13 +49,13 @@ $(RTL_OUT)/adc_logic.vvp: $(RTL)
 # ------------------------------------------------------------------------------
 
 sim: all
-	signoff sim signoff/okapipe.toml transfer --corner tt
-	$(PYTHON) scripts/transfer_plot.py $(BUILD)/signoff/okapipe.sim.transfer/spec/transfer/tt/transfer.dat \
+	signoff sim bench/tools.toml transfer --corner tt --out $(BUILD)/sim/transfer
+	$(PYTHON) scripts/transfer_plot.py $(BUILD)/sim/transfer/spec/transfer/tt/transfer.dat \
 	  doc/transfer_tt.png
 
 cost: all
-	signoff sim signoff/okapipe.toml cost --corner tt
-	signoff sim signoff/okapipe.toml cost --corner ss_cold
+	signoff sim bench/tools.toml cost --corner tt --out $(BUILD)/sim/cost_tt
+	signoff sim bench/tools.toml cost --corner ss_cold --out $(BUILD)/sim/cost_ss_cold
 
 # ------------------------------------------------------------------------------
 # What CI runs

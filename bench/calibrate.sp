@@ -58,6 +58,6 @@ echo "offset1_mv = $&offset1"
 echo "offset1_error_mv = $&offset1_error"
 echo "cal_range = $&range_flag"
 echo "cal_done = $&done_flag"
-rusage totiter cputime
+rusage traniter trantime
 .endc
 .end

@@ -20,9 +20,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from adc_codes import codes_seen, order_errors, sample_codes  # noqa: E402
 from cal_clocks import settle_clock, trim_history  # noqa: E402
 from forced_dones import EARLY, forced, stage_dones  # noqa: E402
-from waveform import WaveformError, column, read_table, value_at  # noqa: E402
+from waveform import WaveformError, column, read_table, rising_edges, value_at  # noqa: E402
 
 PERIOD = 12.5e-9
+DOUT_DELAY = 3e-9
 LOGIC = ROOT / "build" / "rtl" / "adc_logic.vvp"
 
 
@@ -71,8 +72,8 @@ def simulate(folder, text, output):
 # Parts
 # ------------------------------------------------------------------------------
 
-def search(folder, clocks):
-    parameters = [("stop_time", f"{clocks * PERIOD:.4e}")]
+def search(folder, clocks, offset=0.0):
+    parameters = [("stop_time", f"{clocks * PERIOD:.4e}"), ("input_offset", f"{offset:.4e}")]
     table = simulate(folder, deck_text(ROOT / "bench" / "calramp_search.sp", "calramp search", parameters), "search.dat")
     history = trim_history(table, 3e-9)
     end = table["time"][-1]
@@ -116,7 +117,10 @@ def main(arguments=None):
         for stage, code in enumerate(trims, start=1):
             print(f"trim{stage} = {code}")
         # conversions after the search, once CAL_DONE is up
-        print(f"search_forced_dones = {dones(table, 20e-9)}")
+        finished = rising_edges(table["time"], column(table, "cal_done"), 0.5 * max(column(table, "clk_pad")))
+        if not finished:
+            raise BenchError("CAL_DONE never rose in the search transient")
+        print(f"search_forced_dones = {dones(table, finished[0])}")
 
         with ThreadPoolExecutor(options.segments) as pool:
             runs = [pool.submit(segment, folder / f"segment{index + 1}", index, options.segments,
@@ -128,7 +132,7 @@ def main(arguments=None):
         ramp_start = 150e-9 + 8 * PERIOD
         for part in tables:
             # from the first ramp sample to the end, past the pipeline latency
-            samples = sample_codes(part, ramp_start, part["time"][-1] - PERIOD)
+            samples = sample_codes(part, ramp_start, part["time"][-1] - PERIOD, DOUT_DELAY)
             codes += [code for _, code in samples]
             ramp_dones += dones(part, ramp_start)
         print(f"conversions = {len(codes)}")

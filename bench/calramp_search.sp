@@ -1,4 +1,4 @@
-calramp_search: calibration from reset with the input shorted
+calramp_search: calibration from reset with the input held
 * ------------------------------------------------------------------------------
 * calramp_search.sp   whole-ADC trim search, first part of calramp
 * ------------------------------------------------------------------------------
@@ -14,12 +14,13 @@ calramp_search: calibration from reset with the input shorted
 .param trim_load_level = 0
 .param rst_time        = 20n            $ RST_N rises
 .param stop_time       = 1.5u           $ the search ends within 110 clocks
+.param input_offset    = 0              $ differential input during the search
 
 * ------------------------------------------------------------------------------
-* Input shorted at its common mode
+* Input held at its common mode, shorted unless an offset is set
 * ------------------------------------------------------------------------------
-vvinp vinp_src 0 {vcm_in}
-vvinn vinn_src 0 {vcm_in}
+vvinp vinp_src 0 {vcm_in + input_offset/2}
+vvinn vinn_src 0 {vcm_in - input_offset/2}
 
 * ------------------------------------------------------------------------------
 * Saved nodes and run

@@ -141,3 +141,67 @@ its cases.
        have decided.
      - Row ``valid_clears`` (``comparator_n``, three corners): VALID falls by
        at least 0.95 V from VDDD in the precharge that follows a decision.
+
+4 Review of the first landing
+=============================
+
+The third review ran the first landing's benches and the whole core. The
+table gives its cases and where each stands. Figures name their runs, all
+`signoff sim` runs of 2026-12-25 on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The held error of ``stage_timing`` moves with the residue, by 28 mV
+       at ss_cold, so one trim code leaves up to 14 mV.
+     - serious
+     - Not fixed. With the fine sources now sized for the core's load, the
+       short bench (whose OUT carries less load than the core's) reads -102
+       to -113 mV at tt and -61 to -113 mV at ss_cold (11:50 UTC). In the
+       core at tt, VX at the stop stays within -11 to -13 mV over the cost
+       run's inputs (11:48 UTC).
+     - Pending (``review-R10``): the spread row on a stage bench that
+       carries the core's load.
+   * - R11
+     - At ff, 125 C and 1.08 V the detector trips 0.254 ns before the
+       crossing because of its built-in offset.
+     - moderate
+     - The input pair is balanced and the built-in offset is gone.
+       ``zcd_trip_delay`` reads +0.046, +0.225 and +0.017 ns at tt, ss_cold
+       and ff_hot (11:49 UTC).
+     - Row ``zcd_trip_delay``. The crossing run at ff, 125 C, 1.08 V is
+       pending (``crossings-runs``).
+   * - R12
+     - The lag row claims residues of ±0.4 V that its bench does not reach.
+     - serious
+     - Not fixed.
+     - Pending (``review-R12``).
+   * - R13
+     - The coarse sources have no cascode.
+     - moderate
+     - Not fixed. The fine sources keep their cascode.
+     - Pending (``review-R13``).
+   * - R14
+     - The boost devices see up to 1.23·VDDD at each turn-on.
+     - serious
+     - Not fixed.
+     - Pending (``boost-gate-stress``).
+   * - R15
+     - In the whole core, stages 1 and 2 end every conversion on the forced
+       DONE.
+     - serious
+     - A faster detector second stage and fine sources sized for the core's
+       load (design failure notes, sections 21 and 22). At tt every DONE
+       after the search now comes from the crossing, with at least 0.58 ns
+       (stage 1) and 0.26 ns (stage 2) to spare in the ``calramp`` search
+       (12:26 UTC). At ss_cold both stages are still forced in every
+       conversion.
+     - Every whole-ADC bench prints its forced DONEs. The row per corner is
+       pending (``review-R15``).

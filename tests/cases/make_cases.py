@@ -97,6 +97,23 @@ def done_case(name, offsets):
     write(name, ["time"] + names, [[time] + [pwl_at(columns[n], time) for n in names] for time in times])
 
 
+def ideal_code(differential):
+    return min(max(int(differential // 0.0125) + 32, 0), 63)
+
+
+def overrange_case(name, inputs, faults=None, latency=3):
+    """inputs[k] is the differential input sampled in clock k, converted
+    latency clocks later; faults maps a clock's input to a wrong code."""
+    faults = faults or {}
+    codes = [0] * latency + [faults.get(k, ideal_code(level)) for k, level in enumerate(inputs[:-latency])]
+
+    def extra(k):
+        k = max(k, 0)
+        return [0.2 + inputs[k] / 2, 0.2 - inputs[k] / 2] + bits(codes[k], 6)
+
+    write(name, ["time", "clk_pad", "vinp", "vinn"] + DOUT, clock_rows(len(inputs), extra))
+
+
 if __name__ == "__main__":
     # rising ramp, every code once, one code of error nowhere
     ramp_case("ramp_ordered.dat", [10, 11, 12, 12, 13, 14, 15])
@@ -127,5 +144,18 @@ if __name__ == "__main__":
         3: [-0.2e-9, None, -0.4e-9],
     })
 
+    # code 44 and code 20 centres, and 1.25 times full scale either way
+    high, low, over = 0.15625, -0.14375, 0.5
+    positive_first = [high] * 3 + [low] * 3 + [over] * 3 + [low] * 2 + [-over] * 3 + [high] * 5
+    negative_first = [high] * 3 + [low] * 3 + [-over] * 3 + [high] * 2 + [over] * 3 + [low] * 5
+    overrange_case("overrange_clean.dat", positive_first)
+    # two folds in the first step, one in the second and a return one code high
+    overrange_case("overrange_faults_positive_first.dat", positive_first, {6: 40, 7: 62, 11: 5, 14: 45})
+    # the same counts with the negative step first and a return one code low
+    overrange_case("overrange_faults_negative_first.dat", negative_first, {6: 23, 7: 1, 11: 50, 14: 19})
+    # the return lands on mid-scale, which no conversion before the overdrive saw
+    overrange_case("overrange_unknown_return.dat", [high] * 6 + [over] * 3 + [0.00625] * 5)
+
+    (HERE / "empty.dat").write_text("")
     (HERE / "garbled.dat").write_text("time clk_pad dout5\n0 0 0\n1e-9 1.2 nan?\n")
     (HERE / "no_header.dat").write_text("0 0 0\n1e-9 1.2 0\n")
