@@ -9,7 +9,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,53 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from adc_codes import codes_seen, order_errors, sample_codes  # noqa: E402
+from adc_runs import PERIOD, BenchError, deck_text, dones, segment, simulate  # noqa: E402
 from cal_clocks import settle_clock, trim_history  # noqa: E402
-from forced_dones import EARLY, forced, stage_dones  # noqa: E402
-from waveform import WaveformError, column, read_table, value_at  # noqa: E402
-
-PERIOD = 12.5e-9
-LOGIC = ROOT / "build" / "rtl" / "adc_logic.vvp"
-
-
-class BenchError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def deck_text(template, title, parameters=(), trims=None):
-    """The template with the sign-off header and cells in front, the logic
-    linked into the run folder, and its parameters set last. ngspice reads
-    $ROOT in the includes from the environment."""
-    body = template.read_text().split("\n", 1)[1]
-    body = body.replace(f'"$ROOT/build/rtl/adc_logic.vvp"', '"./adc_logic.vvp"')
-    if trims is not None:
-        for stage, code in enumerate(trims, start=1):
-            body = body.replace(f'"+trim{stage}=64"', f'"+trim{stage}={code}"')
-    lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', body]
-    lines += [f".param {name}={value}" for name, value in parameters]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder, text, output):
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "adc_logic.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(LOGIC)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=os.environ | {"ROOT": str(ROOT)})
-    text = (folder / "run.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "too small" in line]
-    if done.returncode != 0 or bad or not (folder / output).is_file():
-        for line in bad[:5]:
-            print(f"{folder.name}: {line}")
-        raise BenchError(f"the simulation in {folder} failed (exit {done.returncode})")
-    return read_table(folder / output)
+from waveform import WaveformError, column, value_at  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -79,22 +34,6 @@ def search(folder, clocks):
     flags = {name: value_at(table["time"], column(table, name), end) > 0.5 * max(column(table, "clk_pad"))
              for name in ("cal_done", "cal_range")}
     return table, history, flags
-
-
-def segment(folder, index, count, samples, low, high, trims):
-    step = (high - low) / count
-    parameters = [("segment_low", low + index * step), ("segment_high", low + (index + 1) * step),
-                  ("samples", samples)]
-    title = f"calramp segment {index + 1} of {count}"
-    return simulate(folder, deck_text(ROOT / "bench" / "ramp_segment.sp", title, parameters, trims), "segment.dat")
-
-
-def dones(table, start):
-    times, total = table["time"], 0
-    for stage, name in EARLY.items():
-        early = column(table, name)
-        total += forced(stage_dones(times, column(table, f"done{stage}"), early, 0.5 * max(early), start, times[-1]))
-    return total
 
 
 def main(arguments=None):
@@ -119,8 +58,11 @@ def main(arguments=None):
         print(f"search_forced_dones = {dones(table, 20e-9)}")
 
         with ThreadPoolExecutor(options.segments) as pool:
-            runs = [pool.submit(segment, folder / f"segment{index + 1}", index, options.segments,
-                                options.samples, options.low, options.high, trims)
+            step = (options.high - options.low) / options.segments
+            runs = [pool.submit(segment, folder / f"segment{index + 1}",
+                                f"calramp segment {index + 1} of {options.segments}",
+                                options.low + index * step, options.low + (index + 1) * step,
+                                options.samples, trims)
                     for index in range(options.segments)]
             tables = [run.result() for run in runs]
 

@@ -2,8 +2,9 @@ ramp_segment: whole ADC with loaded trim codes on one segment of a ramp
 * ------------------------------------------------------------------------------
 * ramp_segment.sp   one segment of a whole-ADC input ramp
 * ------------------------------------------------------------------------------
-* bench/calramp.py runs several of these side by side. It sets the segment's
-* ends and sample count as parameters and the trim codes as plusargs.
+* bench/calramp.py and bench/ramp.py run several of these side by side. They
+* set the segment's ends and sample count as parameters and the trim codes as
+* plusargs.
 
 .include $ROOT/bench/adc_fixture.spice
 .model logic d_cosim simulation="ivlng" delay=200p
@@ -35,6 +36,9 @@ vvinn vinn_src 0 pwl(0 {vcm_in - segment_low/2} {ramp_start} {vcm_in - segment_l
 * ------------------------------------------------------------------------------
 .save v(clk_pad) v(vinp) v(vinn) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xcore.phi1e) v(xcore.phi2e) v(xcore.done1) v(xcore.done2) v(xcore.done3)
++ v(d1up) v(d1dn) v(d2up) v(d2dn) v(d3up) v(d3dn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
++ v(vdda_src) v(vddd_src) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vdda) v(ibias)
++ i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm) @iibias[current]
 
 .tran 20p {stop_time} uic
 
@@ -46,9 +50,14 @@ let phi2e = v(xcore.phi2e)
 let done1 = v(xcore.done1)
 let done2 = v(xcore.done2)
 let done3 = v(xcore.done3)
+
+* power delivered by the supplies, references and bias source
+let supply_power = -v(vdda_src)*i(vvdda) - v(vddd_src)*i(vvddd)
+let supply_power = supply_power - v(vrefp_src)*i(vvrefp) - v(vrefn_src)*i(vvrefn) - v(vcm_src)*i(vvcm)
+let supply_power = supply_power + @iibias[current]*(v(ibias) - v(vdda))
 set wr_singlescale
 set wr_vecnames
-wrdata segment.dat clk_pad vinp vinn dout5 dout4 dout3 dout2 dout1 dout0 phi1e phi2e done1 done2 done3
+wrdata segment.dat clk_pad vinp vinn dout5 dout4 dout3 dout2 dout1 dout0 phi1e phi2e done1 done2 done3 d1up d1dn d2up d2dn d3up d3dn f0 f1 f2 f3 f4 f5 f6 supply_power
 rusage totiter cputime
 .endc
 .end

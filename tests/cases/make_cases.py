@@ -97,6 +97,33 @@ def done_case(name, offsets):
     write(name, ["time"] + names, [[time] + [pwl_at(columns[n], time) for n in names] for time in times])
 
 
+def power_case(name):
+    """Supplies at 50 mW during power-up to 20 ns, then 3 mW for the first
+    2.5 ns of each clock and 0.5 mW for the rest, an average of 1 mW, and
+    100 mW in the part clock at the end. d1up is high in every fourth clock."""
+    rows = [[0.0, 0.0, 0.0, 50e-3], [20e-9 - 1e-12, 0.0, 0.0, 50e-3]]
+    for k in range(8):
+        start = 20e-9 + k * PERIOD
+        level = HIGH if k % 4 == 1 else 0.0
+        rows.append([start, HIGH, level, 3e-3])
+        rows.append([start + 2.5e-9, HIGH, level, 3e-3])
+        rows.append([start + 2.5e-9 + 1e-12, HIGH, level, 0.5e-3])
+        rows.append([start + 0.5 * PERIOD, 0.0, level, 0.5e-3])
+        rows.append([start + PERIOD - 1e-12, 0.0, level, 0.5e-3])
+    stop = 20e-9 + 8 * PERIOD
+    rows += [[stop, HIGH, 0.0, 100e-3], [stop + 5e-9, HIGH, 0.0, 100e-3]]
+    write(name, ["time", "clk_pad", "d1up", "supply_power"], rows)
+
+
+def search_log(name, trials, final):
+    lines = ["Circuit: stage 1 trim search"]
+    for trial, residue in trials:
+        lines.append(f"trial {trial} residue_mv {residue:e} done_rise 1.936e-07 done_fall 2.01e-07")
+        lines.append(f"Total CPU time (seconds) = {0.1 * trial:.3f}")
+    lines.append(f"trim = {final}")
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     # rising ramp, every code once, one code of error nowhere
     ramp_case("ramp_ordered.dat", [10, 11, 12, 12, 13, 14, 15])
@@ -126,6 +153,18 @@ if __name__ == "__main__":
         2: [-1.0e-9, -0.8e-9, -0.9e-9],
         3: [-0.2e-9, None, -0.4e-9],
     })
+
+    # supplies average 1 mW over whole clocks after 20 ns
+    power_case("segment_power.dat")
+
+    # residue signs + - + - + - + give code 42; the same signs reversed give 85
+    search_log("search_42.log", [(63, 5.0), (31, -3.0), (47, 1.0), (39, -0.5), (43, 0.2), (41, -0.1), (42, 0.05)],
+               "4.200000e+01")
+    search_log("search_short.log", [(63, 5.0), (31, -3.0), (47, 1.0)], 32)
+    search_log("search_wrong_code.log",
+               [(63, 5.0), (31, -3.0), (47, 1.0), (39, -0.5), (43, 0.2), (41, -0.1), (42, 0.05)], 43)
+    (HERE / "search_garbled.log").write_text(
+        (HERE / "search_42.log").read_text().replace("residue_mv -1.000000e-01", "residue_mv nan?"))
 
     (HERE / "garbled.dat").write_text("time clk_pad dout5\n0 0 0\n1e-9 1.2 nan?\n")
     (HERE / "no_header.dat").write_text("0 0 0\n1e-9 1.2 0\n")
