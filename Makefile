@@ -16,7 +16,7 @@ RTL        := rtl/adc_logic_cosim.sv rtl/adc_logic.sv rtl/alignment.sv \
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl sim cost test pytest signoff clean
+.PHONY: all netlist rtl sim cost ramp test pytest signoff clean
 
 all: netlist rtl
 
@@ -56,6 +56,11 @@ sim: all
 cost: all
 	signoff sim bench/tools.toml cost --corner tt --out $(BUILD)/sim/cost_tt
 	signoff sim bench/tools.toml cost --corner ss_cold --out $(BUILD)/sim/cost_ss_cold
+
+ramp: all
+	signoff sim bench/tools.toml ramp --corner tt --out $(BUILD)/sim/ramp_tt
+	signoff sim bench/tools.toml ramp --corner ss_cold --out $(BUILD)/sim/ramp_ss_cold
+	signoff sim bench/tools.toml ramp --corner ff_hot --out $(BUILD)/sim/ramp_ff_hot
 
 # ------------------------------------------------------------------------------
 # What CI runs
