@@ -13,6 +13,8 @@
 * +-0.2 V (D = +-1). Residues of +-0.4 V need a comparator offset of 0.1 V and
 * are not reached with nominal thresholds.
 .param trim1   = 64
+.param half1   = 0
+.param hold    = 0
 .param segment = {6*period}
 .param t1      = {settle}
 .param t2      = {settle + segment}

@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * stage_fixture.spice   stage 1 loaded by stage 2, with shared blocks
 * ------------------------------------------------------------------------------
-* A deck that includes this file sets trim1 (the stage-1 trim code), drives
-* vinp_src and vinn_src, and runs its own transient with uic. Stage 2 runs as
-* in the core, with its trim at 64 and ZERO low.
+* A deck that includes this file sets trim1 (the stage-1 trim code), half1
+* (its half step, 0 or 1) and hold (time for which CLK is held low before its
+* first period), drives vinp_src and vinn_src, and runs its own transient
+* with uic. Stage 2 runs as in the core, with its trim at 64 and ZERO low.
 
 .include $ROOT/spice/mdac_stage1.spice
 .include $ROOT/spice/mdac_stage23.spice
@@ -53,7 +54,7 @@ ribias  vdda ibias 1meg
 * ------------------------------------------------------------------------------
 * Clock, input and trim codes
 * ------------------------------------------------------------------------------
-vclk    clk_src 0 pulse(0 {vddd} {period/2} {edge} {edge} {period/2 - edge} {period})
+vclk    clk_src 0 pulse(0 {vddd} {hold + period/2} {edge} {edge} {period/2 - edge} {period})
 rclk    clk_src clk {rsignal}
 rvinp   vinp_src vinp {rsignal}
 rvinn   vinn_src vinn {rsignal}
@@ -64,6 +65,7 @@ vt13    t13 0 {vddd*(floor(trim1/8)-2*floor(trim1/16))}
 vt14    t14 0 {vddd*(floor(trim1/16)-2*floor(trim1/32))}
 vt15    t15 0 {vddd*(floor(trim1/32)-2*floor(trim1/64))}
 vt16    t16 0 {vddd*(floor(trim1/64)-2*floor(trim1/128))}
+vhalf1  half1 0 {vddd*half1}
 vt26    t26 0 {vddd}
 vlow    low 0 0
 
@@ -78,7 +80,7 @@ xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 t
 
 xstage1 vdda 0 vddd 0 vinp vinn out1p out1n vrefp vcm vrefn tap12 ref1p ref1n
 + phi1 phi1_b phi1e phi1e_b phi2 phi2e biasp biaspc biasn biasnc
-+ t10 t11 t12 t13 t14 t15 t16 low tap1 tap2 tap4 tap8 tap15 tap29 tap31
++ t10 t11 t12 t13 t14 t15 t16 half1 tap1 tap2 tap4 tap8 tap15 tap29 tap31
 + d1up d1dn done1 mdac_stage1
 
 xstage2 vdda 0 vddd 0 out1p out1n out2p out2n vrefp vcm vrefn vcmx tap12 tap20

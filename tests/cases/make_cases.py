@@ -97,6 +97,50 @@ def done_case(name, offsets):
     write(name, ["time"] + names, [[time] + [pwl_at(columns[n], time) for n in names] for time in times])
 
 
+def residue_case(name, conversions, both_high=False, missing_done=False):
+    """Stage-1 conversions of (VID, D, error in mV), one a clock. The input
+    changes 1.5 ns into each amplify phase, the output holds its residue from
+    DONE1 until 0.2 ns after PHI2 falls and then moves by 0.1 V, and VREF is
+    0.395 V, so a wrong edge or a nominal reference shows in the error."""
+    vref = 0.395
+    stop = (len(conversions) + 2) * PERIOD
+    starts = [(k + 1) * PERIOD for k in range(len(conversions))]
+    columns = {
+        "phi1e": pulses([(start - 5.9e-9, start + 0.3e-9) for start in starts], stop),
+        "phi2": pulses([(start + 0.7e-9, start + 6.8e-9) for start in starts], stop),
+        "done1": pulses([(start + 4.0e-9, start + PERIOD + 1.0e-9) for index, start in enumerate(starts)
+                         if not (missing_done and index == 1)], stop),
+        "d1up": pulses([(start + 0.5e-9, start + PERIOD + 0.4e-9) for start, (_, d, _) in
+                        zip(starts, conversions) if d == 1 or (both_high and d == -1)], stop),
+        "d1dn": pulses([(start + 0.5e-9, start + PERIOD + 0.4e-9) for start, (_, d, _) in
+                        zip(starts, conversions) if d == -1], stop),
+    }
+
+    first = conversions[0][0]
+    input_points = [(0.0, first)]
+    output_points = [(0.0, 0.0)]
+    for start, (vid, d, error_mv) in zip(starts, conversions):
+        target = 2 * vid - d * vref + 1e-3 * error_mv
+        input_points += [(start - PERIOD + 1.5e-9, input_points[-1][1]), (start - PERIOD + 1.55e-9, vid)]
+        output_points += [(start + 0.7e-9, output_points[-1][1]), (start + 0.75e-9, -0.5),
+                          (start + 4.0e-9, target), (start + 7.0e-9, target),
+                          (start + 7.05e-9, target + 0.1)]
+    input_points.append((stop, input_points[-1][1]))
+    output_points.append((stop, output_points[-1][1]))
+
+    times = sorted({time for points in list(columns.values()) + [input_points, output_points]
+                    for time, _ in points})
+    names = ["phi1e", "phi2", "done1", "d1up", "d1dn", "out1p", "out1n",
+             "vinp_src", "vinn_src", "vrefp", "vrefn"]
+    rows = []
+    for time in times:
+        vid, residue = pwl_at(input_points, time), pwl_at(output_points, time)
+        rows.append([time] + [pwl_at(columns[n], time) for n in names[:5]]
+                    + [0.6 + residue / 2, 0.6 - residue / 2, 0.2 + vid / 2, 0.2 - vid / 2,
+                       0.6 + vref / 2, 0.6 - vref / 2])
+    write(name, ["time"] + names, rows)
+
+
 if __name__ == "__main__":
     # rising ramp, every code once, one code of error nowhere
     ramp_case("ramp_ordered.dat", [10, 11, 12, 12, 13, 14, 15])
@@ -126,6 +170,12 @@ if __name__ == "__main__":
         2: [-1.0e-9, -0.8e-9, -0.9e-9],
         3: [-0.2e-9, None, -0.4e-9],
     })
+
+    # residues 1.5, -2.5, 0.5 and 1.0 mV off, over D = -1, 0, 0 and +1
+    known = [(-0.35, -1, 1.5), (-0.05, 0, -2.5), (0.05, 0, 0.5), (0.3, 1, 1.0)]
+    residue_case("residue_known.dat", known)
+    residue_case("residue_both_high.dat", known, both_high=True)
+    residue_case("residue_no_done.dat", known, missing_done=True)
 
     (HERE / "garbled.dat").write_text("time clk_pad dout5\n0 0 0\n1e-9 1.2 nan?\n")
     (HERE / "no_header.dat").write_text("0 0 0\n1e-9 1.2 0\n")
