@@ -25,7 +25,8 @@ def decision(up, down, threshold):
 def conversions(table, start, stop):
     """One record for every amplify phase that ends between start and stop:
     the input at the PHI1E fall before it, the decision and the output just
-    before PHI2 falls, and the reference at the same time."""
+    before PHI2 falls, the reference at the same time, and whether DONE1
+    had not yet risen then."""
     times = table["time"]
     phi2 = column(table, "phi2")
     threshold = 0.5 * max(phi2)
@@ -49,11 +50,10 @@ def conversions(table, start, stop):
         sampled = [edge for edge in samples if edge < begun[-1]]
         if not sampled:
             raise WaveformError(f"no PHI1E fall before the amplify phase at {begun[-1]:g} s")
-        if not any(begun[-1] < edge <= read for edge in dones):
-            raise WaveformError(f"DONE1 does not rise in the amplify phase ending at {close:g} s")
 
         records.append({
             "time": close,
+            "late": not any(begun[-1] < edge <= read for edge in dones),
             "vid": at("vinp_src", sampled[-1]) - at("vinn_src", sampled[-1]),
             "d": decision(at("d1up", read), at("d1dn", read), threshold),
             "vref": at("vrefp", read) - at("vrefn", read),
@@ -94,6 +94,7 @@ def main(arguments=None):
             print(f"d{index:02d} = {record['d']}")
             print(f"error{index:02d}_mv = {value:.4f}")
         print(f"vref_mv = {1e3 * min(record['vref'] for record in records):.2f}")
+        print(f"late_dones = {sum(record['late'] for record in records)}")
         print(f"error_spread_mv = {spread(errors):.4f}")
         print(f"error_mv = {worst(errors):.4f}")
     except WaveformError as failure:

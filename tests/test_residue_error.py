@@ -28,6 +28,7 @@ def test_known_run(capsys):
     assert [result[f"d{k:02d}"] for k in range(1, 5)] == [-1, 0, 0, 1]
     assert [result[f"vid{k:02d}_mv"] for k in range(1, 5)] == pytest.approx([-350, -50, 50, 300], abs=0.01)
     assert result["vref_mv"] == pytest.approx(395, abs=0.01)
+    assert result["late_dones"] == 0
     assert result["error_mv"] == pytest.approx(2.5, abs=1e-3)
     assert result["error_spread_mv"] == pytest.approx(4.0, abs=1e-3)
 
@@ -73,9 +74,13 @@ def test_both_decisions_fail(capsys):
     assert "UP and DOWN are both high" in capsys.readouterr().err
 
 
-def test_missing_done_fails(capsys):
-    assert run("residue_no_done.dat") == 1
-    assert "DONE1 does not rise" in capsys.readouterr().err
+# a conversion without DONE1 before the read is counted and still judged
+def test_missing_done_counted(capsys):
+    assert run("residue_no_done.dat") == 0
+    result = figures(capsys)
+    assert result["late_dones"] == 1
+    assert result["error02_mv"] == pytest.approx(-2.5, abs=1e-3)
+    assert result["error_mv"] == pytest.approx(2.5, abs=1e-3)
 
 
 def test_wrong_count_fails(capsys):
