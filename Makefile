@@ -16,7 +16,7 @@ RTL        := rtl/adc_logic_cosim.sv rtl/adc_logic.sv rtl/alignment.sv \
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl sim cost ramp test pytest signoff clean
+.PHONY: all netlist rtl sim cost ramp residue test pytest signoff clean
 
 all: netlist rtl
 
@@ -61,6 +61,11 @@ ramp: all
 	signoff sim bench/tools.toml ramp --corner tt --out $(BUILD)/sim/ramp_tt
 	signoff sim bench/tools.toml ramp --corner ss_cold --out $(BUILD)/sim/ramp_ss_cold
 	signoff sim bench/tools.toml ramp --corner ff_hot --out $(BUILD)/sim/ramp_ff_hot
+
+residue: all
+	signoff sim bench/tools.toml residue --corner tt --out $(BUILD)/sim/residue_tt
+	signoff sim bench/tools.toml residue --corner ss_cold --out $(BUILD)/sim/residue_ss_cold
+	signoff sim bench/tools.toml residue --corner ff_hot --out $(BUILD)/sim/residue_ff_hot
 
 # ------------------------------------------------------------------------------
 # What CI runs
