@@ -52,8 +52,8 @@ meas tran range_v find v(cal_range) at=1.64u
 meas tran done_v find v(cal_done) at=1.64u
 let offset1 = 250*(r1a + r1b + r1c + r1d)
 let offset1_error = abs(offset1)
-let range_flag = range_v > 0.5
-let done_flag = done_v > 0.5
+let range_flag = range_v gt 0.5
+let done_flag = done_v gt 0.5
 echo "offset1_mv = $&offset1"
 echo "offset1_error_mv = $&offset1_error"
 echo "cal_range = $&range_flag"

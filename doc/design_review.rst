@@ -13,8 +13,8 @@ The architecture was reviewed twice by reading and hand calculation, before
 any circuit existed. Each finding below is a concrete failing case. The fix is
 now part of the design, and a bench or row of ``signoff/okapipe.toml`` holds it.
 Rows that are not built yet stand in ``signoff/pending``. Figures quoted
-below come from the CI run of 2026-12-25 at 08:27 UTC (``.ci/run`` on a clean
-clone, schematics).
+in sections 2 and 3 come from the CI run of 2026-12-25 at 08:27 UTC
+(``.ci/run`` on a clean clone, schematics) unless a run is named beside them.
 
 2 First review
 ==============
@@ -39,7 +39,9 @@ The table gives the findings of the first review.
        under 30 Ω over 0.31 to 0.77 V. The lag term is a line of the residue
        budget.
      - Row ``boot_spread`` (``boot_r``, three corners). Row ``lag_spread``
-       (ss_cold) is pending.
+       (ss_cold) is pending at 2.34 mV (``lag``, 13:15 UTC, with the loop of
+       section 4).
+
    * - R2
      - With stage-1 top plates at VREFN the detector sees 0.63 V of CM and
        its tail leaves saturation at ss, -40 C.
@@ -84,19 +86,25 @@ The table gives the findings of the first review.
      - ``ramp_control`` holds the preset and raises DONE when the detector
        already reads past the crossing, and a forced DONE comes from the early
        phase edge.
-     - Row ``overrange`` (tt and ss_cold), pending.
+     - Row ``overrange`` (tt and ss_cold) runs in CI and is pending with 8
+       and 10 fold errors: the negative overdrives of 1.5 and 2 times full
+       scale still fold (``overrange``, 12:02 and 12:01 UTC).
    * - R8
      - During stage 3's search, upstream offsets make stage 3 decide -1 on a
        zeroed sample and the search runs to a range end.
      - serious
      - ZERO also forces the decision to MID, inside ``decision``.
-     - Row ``calibration_offset`` (tt) and the logic-bench half, both pending.
+     - Row ``calibration_offset`` (``calibrate_offset``, tt): stage 3's
+       search ends on code 95 with the input shorted and with +30 mV on it
+       (12:21 UTC). The logic-bench half passes in ``logic``.
    * - R9
      - Simulation time was undercounted, about 12 s a clock for 960 devices.
      - moderate
      - ``calibrate`` runs at every corner and ``calramp`` at typical only. The
        first assembled ADC measures iterations and CPU time per clock.
-     - The figures in the README, from the ``calramp`` run.
+     - The README's section on simulation cost, from the ``cost`` runs, and
+       the ``calibrate`` and ``overrange`` benches print the same figures in
+       every run.
 
 3 Second review
 ===============
@@ -202,6 +210,7 @@ table gives its cases and where each stands. Figures name their runs, all
        after the search now comes from the crossing, with at least 0.58 ns
        (stage 1) and 0.26 ns (stage 2) to spare in the ``calramp`` search
        (12:26 UTC). At ss_cold both stages are still forced in every
-       conversion.
+       conversion, and ``calibrate`` there ends with CAL_RANGE high
+       (13:34 UTC).
      - Every whole-ADC bench prints its forced DONEs. The row per corner is
        pending (``review-R15``).

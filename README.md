@@ -28,36 +28,56 @@ DAC. All transistors are sg13_lv, capacitors cap_cmim and resistors rppd.
 
 ## 2 Results
 
-The table gives the specification's rows and the project's own rows that
-ran. Rows marked open stand in `signoff/pending` with their reason.
+The table gives the specification's rows and the project's own rows. Rows
+marked open stand in `signoff/pending` with their reason. The Run column
+names the run behind each figure: CI is the CI run of 2026-12-25 at 08:27 UTC
+(`.ci/run` on a clean clone), taken for blocks that have not changed since,
+and a time is a `signoff sim` run of the same day ending then, on the
+schematics of this landing. Every figure comes from the schematics.
 
-| Row | Limit | Value | Corners | Status |
-|---|---|---|---|---|
-| all_codes, codes_in_order | 64 codes, 0 steps back | not measured | tt | open |
-| calibration_clocks | at most 128 | not measured on transistors; the logic bench ends the search within 110 | all | open |
-| ramp_monotonic, ramp_error, power | 0, 1 LSB, 4 mW | not measured; logic alone 0.52 mW from OpenSTA | all, tt | open |
-| residue_error | at most 4 mV | not measured | all, 5 samples | open |
-| model rows | | no model yet | | open |
-| logic_bench, logic_reset | 0, 0 | 0 failures of 385 checks, 0 unknown outputs | RTL | met |
-| flow_violations, slack_slow, slack_fast, flow_derate | 0, ≥ 0, ≥ 0, ≥ 5 % | 0, 0.165 ns, 0.126 ns, 5 % | slow, fast | met |
-| zcd_tail_margin | at least 50 mV | 55.6 mV (ss_cold) to 323 mV | all | met |
-| zcd_trip_delay | at most 0.25 ns | -0.023 ns worst (ss_cold), tripping before the crossing by the built-in offset | all | met |
-| zcd_dynamic_delay | at most 0.25 ns | 0.594 ns (ss_cold), from the detector's own switching point | all | open |
-| comparator_threshold | at most 60 mV | 4.4 mV | all | met |
-| trim_step_stage1, trim_step_stage23 | 1.1 to 1.5 mV | 1.334 to 1.349 mV, 1.331 to 1.350 mV | all, 3 samples | met |
-| trim_low_end, trim_high_end | ≤ -40 mV, ≥ +100 mV | -50.1 mV, +118.2 mV | all, 3 samples | met |
-| forced_dones | 0 | 0 | tt, ss_cold | met |
-| decide_time | at most 1 ns | 0.963 ns (ss_cold) | all | met |
-| valid_clears | at least 0.95 V | 1.08 V (ss_cold) | all | met |
-| boot_spread | at most 30 Ω | 25.3 Ω (ss_cold) | all | met |
-| feedback_switch_r, vcm_switch_r | at most 100 Ω | 57.5 Ω, 51.2 Ω (ss_cold) | all | met |
-| flash_threshold | at most 25 mV | 6.5 mV (ff_hot) | all | met |
-| clock_nonoverlap | at least 0.15 ns | 0.190 ns (ff_hot) | all | met |
-| lag_spread | at most 0.5 mV | 1.13 mV | ss_cold | open |
+| Row | Limit | Value | Corners | Run | Status |
+|---|---|---|---|---|---|
+| all_codes | 64 codes | 58 codes | tt | 13:01 | open |
+| codes_in_order | 0 steps back | 12 | tt | 13:01 | open |
+| calibration_clocks | at most 128 | 100 at each corner | all | 12:26, 13:34, 13:37 | met |
+| calibration_offset | at most 1 step | 0 (code 95 shorted and with +30 mV) | tt | 12:21 | met |
+| ramp_monotonic, ramp_error | 0, 1 LSB | 8, 3 LSB; ss_cold and ff_hot not run | tt | 13:04 | open |
+| power | at most 4 mW | 2.80 mW (2.37 analog, 0.42 logic) | tt | 13:04 | open, bench outside CI |
+| residue_error | at most 4 mV | 22.9 and 23.9 mV (tt, 2 samples), 37.7 (ss_cold), 38.1 (ff_hot) | all | 12:37 to 13:08 | open |
+| model rows | | no model yet | | | open |
+| logic_bench, logic_reset | 0, 0 | 0 failures of 385 checks, 0 unknown outputs | RTL | CI | met |
+| flow_violations, slack_slow, slack_fast, flow_derate | 0, ≥ 0, ≥ 0, ≥ 5 % | 0, 0.165 ns, 0.126 ns, 5 % | slow, fast | CI | met |
+| zcd_tail_margin | at least 50 mV | 55.8 mV (ss_cold) to 324 mV | all | 11:49 | met |
+| zcd_trip_delay | at most 0.25 ns | 0.225 ns (ss_cold), 0.017 ns at least | all | 11:49 | met |
+| zcd_dynamic_delay | at most 0.25 ns | 0.532 ns (ss_cold) | all | 11:49 | open |
+| comparator_threshold | at most 60 mV | 4.4 mV | all | CI | met |
+| trim_step_stage1, trim_step_stage23 | 1.1 to 1.5 mV | 1.334 to 1.349 mV, 1.331 to 1.350 mV | all, 3 samples | CI | met |
+| trim_low_end, trim_high_end | ≤ -40 mV, ≥ +100 mV | -50.1 mV, +118.2 mV | all, 3 samples | CI | met |
+| forced_dones | 0 | 0, with 1.53 ns to spare | tt, ss_cold | 11:50 | met |
+| decide_time | at most 1 ns | 0.963 ns (ss_cold) | all | CI | met |
+| valid_clears | at least 0.95 V | 1.08 V (ss_cold) | all | CI | met |
+| boot_spread | at most 30 Ω | 25.3 Ω (ss_cold) | all | CI | met |
+| feedback_switch_r, vcm_switch_r | at most 100 Ω | 57.5 Ω, 51.2 Ω (ss_cold) | all | CI | met |
+| flash_threshold | at most 25 mV | 6.5 mV (ff_hot) | all | CI | met |
+| clock_nonoverlap | at least 0.15 ns | 0.190 ns (ff_hot) | all | CI | met |
+| lag_spread | at most 0.5 mV | 2.34 mV | ss_cold | 13:15 | open |
+| overrange | 0 | 8 (tt), 10 (ss_cold) | tt, ss_cold | 12:02, 12:01 | open |
 
-The values come from the CI run of 2026-12-25 at 08:27 UTC on a clean clone
-(`.ci/run`, which ends with `signoff run signoff/okapipe.toml`), on the
-schematics. That run ended SIGNOFF OPEN.
+The whole ADC converts at tt and calibrates with CAL_RANGE low, and every
+DONE after the search comes from the detector's own trip. It misses codes
+because each stage's residue gain is 6 to 16 % low (design failure notes,
+section 23). At ff_hot the calibration also ends with CAL_RANGE low and
+stage 1's shorted residue within 0.2 mV of zero. At ss_cold stages 1 and 2
+end every conversion on the forced DONE, and the calibration ends with
+CAL_RANGE high, stage 3's trim at 127 and stage 1's shorted residue at
++138 mV. The calibration_clocks row only asks that the codes settle, so it
+is met there too (second review, case 2).
+
+The `power` figure adds the average power that VDDA, VDDD and the reference
+and bias sources deliver over whole clocks of a ramp segment at tt to the
+logic's power from OpenSTA. For the logic, `bench/ramp.py` synthesises the RTL
+with Yosys on the kit's typical standard-cell library and sets the activity
+of the logic's inputs from their toggle rates in the ramp, at 80 MHz.
 
 ## 3 Use
 
@@ -65,9 +85,17 @@ Two commands cover normal work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole ADC at typical on a ramp of one LSB a sample with loaded trim codes and writes its transfer curve to `doc/transfer_tt.png`; at present the run stops on an error of the logic's simulator shim (design failure notes, section 16) |
+| `make sim` | runs the whole ADC at typical on a ramp of one LSB a sample with loaded trim codes and writes its transfer curve to `doc/transfer_tt.png` |
 | `make test` | what CI runs: netlists, logic, the script tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make cost` | the whole ADC for 24 clocks at tt and ss_cold, printing ngspice's iterations and CPU seconds per clock |
+
+Three more run whole-ADC benches that CI's time cannot hold. They use
+`bench/tools.toml`, which adds these benches to the sign-off configuration.
+
+| Command | What it does |
+|---|---|
+| `make ramp` | the `ramp` bench at the three corners: stage-level trim searches, then a one-LSB ramp with those codes loaded, and the power |
+| `make residue` | the `residue` bench at the three corners |
+| `make cost` | the whole ADC for 24 clocks at tt and ss_cold, printing ngspice's iterations and CPU seconds per clock and the forced DONEs |
 
 The matplotlib package is needed for `make sim` only. The sign-off command
 `signoff` is a tool the project needs. It must be on the
@@ -95,13 +123,26 @@ The table lists the folders.
 
 ## 5 Simulation cost
 
-The whole core holds 1,533 MOS devices by `scripts/device_count.py` on the
-first assembled netlists. The `cost` bench (24 clocks, trim codes loaded) ran
-ngspice at 5,524 iterations and 60.5 CPU seconds a clock at tt, and 6,274
-iterations and 64.7 CPU seconds a clock at ss_cold, on one thread. Those runs
-were made on 2026-12-25 at 06:29 and 06:52 UTC with the first cells, before
-the trim DAC and ramp control were slimmed, and before the logic's input was
-cut to 32 bits (design failure notes, section 2), so the logic was not yet
-receiving its clock in them. `make cost`
-repeats them. At these rates the 265-clock `calramp` run would take about
-4.5 hours, so the whole-ADC benches are not in CI.
+The whole core holds 1,399 MOS devices and 1,777 devices in all, by
+`scripts/device_count.py` on this landing's netlists. The whole-ADC decks run
+ngspice on one thread with gear integration at reltol=1e-3, KLU, trtol
+restored to 7 and the logic's d_cosim delay at 200 ps. The table gives their
+cost in the `signoff sim` runs of 2026-12-25, where several ran side by side
+on the 8 cores, so the wall times are longer than a run alone would take.
+
+| Bench | Corner | Clocks | Iterations a clock | CPU s a clock | Wall time | Run |
+|---|---|---|---|---|---|---|
+| cost | tt | 24 | 1,708 | 12.1 | 7 min | 11:48 |
+| cost | ss_cold | 24 | 1,421 | 10.8 | 5 min | 11:54 |
+| overrange | tt | 54 | 1,707 | 12.5 | 10 min | 12:02 |
+| overrange | ss_cold | 54 | 1,454 | 10.7 | 10 min | 12:01 |
+| calramp, search | tt | 120 | | | 37 min | 12:26 |
+| calramp, 8 segments | tt | 45 each | | | 35 min | 13:01 |
+| calibrate_offset, 2 searches | tt | 60 each | | | 19 min | 12:21 |
+| calibrate | ss_cold | 132 | 2,244 | 20.4 | 45 min | 13:34 |
+| calibrate | ff_hot | 132 | 2,488 | 22.1 | 49 min | 13:37 |
+| ramp, 3 stage searches | tt | 112 each | | | 14 min | 13:04 |
+| ramp, 3 segments | tt | 48 each | | | 16 min | 13:04 |
+
+`make cost` repeats the first two rows. The `calibrate` and `overrange`
+benches print the same two figures in every CI run.

@@ -203,8 +203,11 @@ finished 11:48 UTC, on a copy with VX saved), every DONE of stages 1 and 2 came 
 the fine trip, with 0.57 and 0.34 ns of margin, and VX at the stop was -11
 to -13 mV in stage 1. The same run at ss_cold (finished 11:54 UTC) still forced every
 DONE of stages 1 and 2: the coarse peak reached 125 to 141 mV, and the fine
-ramp needs about 3.3 ns to undo it. That case is open (signoff/pending) and
-needs a smaller coarse overshoot, not more fine current.
+ramp needs about 3.3 ns to undo it. `calibrate` at ss_cold (13:34 UTC) then
+ends with CAL_RANGE high, stage 3's trim at 127 and stage 1's shorted residue
+at +138 mV, while at ff_hot (13:37 UTC) it ends in range with that residue
+within 0.2 mV of zero. The ss_cold case is open (signoff/pending) and needs a
+smaller coarse overshoot, not more fine current.
 
 ## 22 Detector delay from its own switching point
 
@@ -232,3 +235,49 @@ three corners. The row `zcd_dynamic_delay` stays open with 0.532 ns at
 ss_cold as its best figure; a faster detector needs a different topology
 (a latch-assisted or continuous-time two-stage comparator with active
 loads), not more current in this one.
+
+## 23 Missing codes from low residue gain in every stage
+
+With the loops of section 21, `calramp` at tt (`signoff sim`, segments ending
+13:01 UTC) calibrated cleanly (CAL_DONE high, CAL_RANGE low, codes 67, 82 and
+95, 100 clocks), and no DONE after the search was forced. Its half-LSB ramp
+still showed 58 of 64 codes and 12 steps back. Codes 23, 24, 39 and 40 are
+skipped at stage 1's decisions, and the ramp steps back by one or two codes
+at stage 2's decisions. Stage 2 was also forced near the ends of its range.
+
+A whole-core sweep of 33 inputs across full scale with the stage outputs saved
+(a copy of the ramp segment deck, tt, same trim codes) read each stage's held
+output at its DONE against 2·VIN − D·VREF, with VIN taken as the previous
+stage's output at its own DONE. The residue gains are 5.9 %, 16 % and 15 %
+below 2 in stages 1, 2 and 3, with 2.6, 37 and 50 mV left about a straight
+line. The `residue` bench sees the same in stage 1 alone: its error falls by
+45 to 59 mV per volt of residue at tt and 105 mV per volt at ff_hot. Stage 3,
+loaded by the flash alone, also holds -42 mV of offset after its trim, as its
+fast fine slope overshoots (the `ramp` bench's stage search ended its trim at
+124 of 127).
+
+The cause of the gain error is not found. Per-side charge conservation at VX
+makes the gain independent of the parasitic capacitance there as long as the
+differential VX at the stop is constant, the output common mode moves by under
+20 mV over the range, and Cs equals Cf in both arrays, so the candidates left
+are a stop error that grows with the output level (fine-source current or
+detector delay against the output or VX level) and charge that reaches VX
+from a node that follows the output.
+
+Trial. On copies with the fine sources at 10 and 12 units instead of 8, the
+same sweep forced no DONE in any stage, and stage 1 kept to a straight line
+within 1.8 mV. The gain errors stayed (5.6 %, 17 % and 16 %), and stage 3's
+offset grew to -76 and -108 mV, beyond what its trim can remove, so the
+change was not kept. It needs stage 3's output load matched to the other
+stages' first.
+
+## 24 Code fold at -1.5 and -2 times full scale
+
+`overrange` (12:02 and 12:01 UTC) gave 63 or 0 at +-1.25 times full scale
+and at the positive 1.5 and 2 times, but codes 4 and 12 at -1.5 and -2 times,
+at tt and at ss_cold. There the input pin on the VINP side sits at -0.1 and
+-0.2 V. Some first conversions after a return were also one code off (16
+against 18, 28 against 31 at ss_cold). The cause is not found yet. The
+candidates are the stage-1 input switch's NMOS turning on from its source at
+a negative input, and the preset-past-crossing path of R7 in the negative
+direction.
