@@ -79,6 +79,12 @@ logic's power from OpenSTA. For the logic, `bench/ramp.py` synthesises the RTL
 with Yosys on the kit's typical standard-cell library and sets the activity
 of the logic's inputs from their toggle rates in the ramp, at 80 MHz.
 
+`doc/transfer_tt.png` is the transfer curve that `make sim` wrote (`transfer`
+at tt, 13:43 UTC). That bench loads trim code 38 in every stage, at which the
+trim DAC adds no offset, so the curve shows the stages' own offsets, and it
+reads 51 codes with 4 steps back. The gaps at ±100 mV are stage 1's
+decisions.
+
 ## 3 Use
 
 Two commands cover normal work.
