@@ -2,6 +2,14 @@ stage_timing: first-stage ramp loop, DONE timing and overshoot
 * ------------------------------------------------------------------------------
 * stage_timing.sp   stage-1 ramp loop timing over the residue range
 * ------------------------------------------------------------------------------
+* This bench stands in for the stage's neighbours: plain transistor switches
+* in place of mdac_switches1 and input_switch, ideal phases in place of
+* clock_gen, a bias cell of its own that feeds this stage alone, and a 150 fF
+* capacitor on each OUT in place of the next stage's input network and
+* sub-ADC. Its margins and held errors are therefore not the core's. The
+* whole-ADC benches are the check: in the calramp search at tt every DONE
+* after the search comes from the crossing, while at ss_cold the core forces
+* stages 1 and 2 in every conversion although this bench does not.
 
 * ------------------------------------------------------------------------------
 * Options

@@ -65,8 +65,10 @@ schematics of this landing. Every figure comes from the schematics.
 
 The whole ADC converts at tt and calibrates with CAL_RANGE low, and every
 DONE after the search comes from the detector's own trip. It misses codes
-because each stage's residue gain is 6 to 16 % low (design failure notes,
-section 23). At ff_hot the calibration also ends with CAL_RANGE low and
+because each stage's residue gain reads 6 to 16 % low: the next stage's
+comparators fire on DONE and kick the output before that stage's sample is
+locked (design failure notes, section 23, whose diagnostic runs are scratch
+copies). The fix is not built yet. At ff_hot the calibration also ends with CAL_RANGE low and
 stage 1's shorted residue within 0.2 mV of zero. At ss_cold stages 1 and 2
 end every conversion on the forced DONE, and the calibration ends with
 CAL_RANGE high, stage 3's trim at 127 and stage 1's shorted residue at

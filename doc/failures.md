@@ -256,13 +256,26 @@ loaded by the flash alone, also holds -42 mV of offset after its trim, as its
 fast fine slope overshoots (the `ramp` bench's stage search ended its trim at
 124 of 127).
 
-The cause of the gain error is not found. Per-side charge conservation at VX
-makes the gain independent of the parasitic capacitance there as long as the
-differential VX at the stop is constant, the output common mode moves by under
-20 mV over the range, and Cs equals Cf in both arrays, so the candidates left
-are a stop error that grows with the output level (fine-source current or
-detector delay against the output or VX level) and charge that reaches VX
-from a node that follows the output.
+The cause is the next stage's sub-ADC. Scratch copies of the same sweep with
+VX, TRIP and FINE saved (ending 14:55 UTC) show VX at the fine trip (-3 mV)
+and at the fine stop (-8 mV), and the fine slope (53.4 mV/ns at VX), the same
+at every residue, so the loop stops where it should. After the stop, VX and
+OUT drift by an amount that follows the output level: stage 1's VX reaches -10
+to -16 mV at DONE and -5 to -34 mV at the phase end over outputs of -363 to
++419 mV. The strongarm_n comparators of the next stage fire on this stage's
+DONE, and their kickback through the input pair lands on OUT before the next
+stage's sample is locked. With those comparators fed through ideal unity
+buffers (a diagnostic copy only, 15:11 UTC), the residue gains came within
+0.1 to 0.7 % of 2 with under 2 mV left about a line in every stage, the
+drift after the stop no longer depended on the residue, and the codes
+advanced evenly. Bias lines held by ideal buffers (14:56 UTC) left the 5 %
+error in place.
+
+The fix is not built yet. Either the next stage's top plate must open before
+its comparators fire (a short delay from DONEIN to the comparator clock,
+taken from the decide_time budget), or the kickback must be cut (a
+preamplifier or cascoded input pair). Stage 3's offset of about -40 mV after
+trim stays with the buffers and comes from its light load.
 
 Trial. On copies with the fine sources at 10 and 12 units instead of 8, the
 same sweep forced no DONE in any stage, and stage 1 kept to a straight line
