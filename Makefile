@@ -16,7 +16,7 @@ RTL        := rtl/adc_logic_cosim.sv rtl/adc_logic.sv rtl/alignment.sv \
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl sim cost ramp residue test pytest signoff clean
+.PHONY: all netlist rtl sim cost gains ramp residue test pytest signoff clean
 
 all: netlist rtl
 
@@ -56,6 +56,9 @@ sim: all
 cost: all
 	signoff sim bench/tools.toml cost --corner tt --out $(BUILD)/sim/cost_tt
 	signoff sim bench/tools.toml cost --corner ss_cold --out $(BUILD)/sim/cost_ss_cold
+
+gains: all
+	signoff sim bench/tools.toml stage_gains --corner tt --out $(BUILD)/sim/stage_gains_tt
 
 ramp: all
 	signoff sim bench/tools.toml ramp --corner tt --out $(BUILD)/sim/ramp_tt

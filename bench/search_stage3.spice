@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* search_stage3.spice   stage 3 under search, loaded by the flash
+* search_stage3.spice   stage 3 under search, loaded as in the core
 * ------------------------------------------------------------------------------
 * ZERO samples VCM on both sides, so the input is tied to the residue common
 * mode. DONEIN stands in for stage 2's DONE at its shorted-input timing.
@@ -19,6 +19,9 @@ xstage3 vdda 0 vddd 0 vinp vinn out3p out3n vrefp vcm vrefn vcmx tap12 tap20
 
 xflash  vddd 0 out3p out3n done_dut tap4 tap8 tap12 tap16 tap20 tap24 tap28
 + f0 f1 f2 f3 f4 f5 f6 flash
+
+* the core's load on stage 3's output beside the flash
+xload3  out3p out3p out3n out3n vcmx vcmx cap_array23
 
 * the flash fires on DONE3, so the residue is read at the stage output
 bheld   held 0 v=v(out3p) - v(out3n)

@@ -78,7 +78,7 @@ vmsn2  bs_src csn2 0
 xsw1  vddd 0 csp1 cfp1 vxp1 outp1 csn1 cfn1 vxn1 outn1 vrefp vcm vrefn vtop
 +     0 high 0 high 0 0 mdac_switches1
 xsw2  vddd 0 csp2 cfp2 vxp2 outp2 csn2 cfn2 vxn2 outn2 vrefp vcm vrefn vcmx
-+     0 0 0 high 0 high 0 0 boot2 mdac_switches23
++     0 0 0 high 0 high 0 0 boot2 fire2 mdac_switches23
 
 * top plates through the detector's input pair as load
 xzp1  0 vxp1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1

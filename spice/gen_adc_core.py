@@ -76,6 +76,12 @@ xstage1 VDDA VSSA VDDD VSSD VINP VINN OUT1P OUT1N
 xflash  VDDD VSSD OUT3P OUT3N DONE3 TAP4 TAP8 TAP12 TAP16 TAP20 TAP24 TAP28
 + F0 F1 F2 F3 F4 F5 F6 flash
 
+* Stage 3's output load: a stage-2 capacitor array with its top plates on VCMX,
+* as a following stage's sampling network would hang on it. Stages 1 and 2 see
+* this load while they ramp, and the fine slope and overshoot follow it, so
+* one trim range serves all three stages.
+xload3  OUT3P OUT3P OUT3N OUT3N VCMX VCMX cap_array23
+
 .ends
 """
 

@@ -20,7 +20,7 @@ xbootp  VDDD VSSD INP CSP CFP BOOT bootstrap_switch
 xbootn  VDDD VSSD INN CSN CFN BOOT bootstrap_switch
 xcaps   CSP CFP CSN CFN VXP VXN cap_array23
 xswitch VDDD VSSD CSP CFP VXP OUTP CSN CFN VXN OUTN VREFP VCM VREFN VCMX
-+ SAMPLE DONEIN ZERO AMPLIFY UP MID DOWN PRESET BOOT mdac_switches23
++ SAMPLE DONEIN ZERO AMPLIFY UP MID DOWN PRESET BOOT FIRE mdac_switches23
 xtrim   VDDD VSSD VXP VXN T0 T1 T2 T3 T4 T5 T6 HALF AMPLIFY
 + TAP1 TAP2 TAP4 TAP8 TAP15 TAP29 TAP31 trim_dac23
 
@@ -34,8 +34,8 @@ xcontrol VDDD VSSD AMPLIFY EARLY VALID TRIP PRESET COARSE FINE DONE ramp_control
 * ------------------------------------------------------------------------------
 * Sub-ADC at +-Vref/4
 * ------------------------------------------------------------------------------
-xhigh   VDDD VSSD INP INN TAP20 TAP12 DONEIN HIGHP HIGHN strongarm_n
-xlow    VDDD VSSD INP INN TAP12 TAP20 DONEIN LOWP LOWN strongarm_n
+xhigh   VDDD VSSD INP INN TAP20 TAP12 FIRE HIGHP HIGHN strongarm_n
+xlow    VDDD VSSD INP INN TAP12 TAP20 FIRE LOWP LOWN strongarm_n
 xdecide VDDD VSSD HIGHP HIGHN LOWP LOWN ZERO UP MID DOWN VALID decision
 
 .ends

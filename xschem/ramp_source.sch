@@ -98,37 +98,37 @@ C {lab_pin.sym} 1820 1030 0 1 {name=l47 lab=nc}
 C {lab_pin.sym} 1820 1000 0 1 {name=l48 lab=VSSA}
 T {switch, drop under 30 mV} 1860 1060 0 0 0.2 0.2 {}
 T {Fine sources} 3060 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -200 0 0 {name=MNF l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -200 0 0 {name=MNF l=0.3u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -230 0 1 {name=l49 lab=nf1}
 C {lab_pin.sym} 3080 -200 0 0 {name=l50 lab=BIASN}
 C {lab_pin.sym} 3120 -170 0 1 {name=l51 lab=VSSA}
 C {lab_pin.sym} 3120 -200 0 1 {name=l52 lab=VSSA}
-T {8 NMOS units: 40 uA into OUT loaded by the next stage's Cs and Cf, VX near 45 mV/ns} 3160 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 200 0 0 {name=MNFS l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 NMOS units: 50 uA into OUT loaded by the next stage's Cs and Cf, VX near 56 mV/ns; 8 forced stage 2 at tt} 3160 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 200 0 0 {name=MNFS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 170 0 1 {name=l53 lab=nf2}
 C {lab_pin.sym} 3080 200 0 0 {name=l54 lab=f}
 C {lab_pin.sym} 3120 230 0 1 {name=l55 lab=nf1}
 C {lab_pin.sym} 3120 200 0 1 {name=l56 lab=VSSA}
 T {switch scaled with the source, little charge} 3160 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 600 0 0 {name=MNFC l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 600 0 0 {name=MNFC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 570 0 1 {name=l57 lab=OUTP}
 C {lab_pin.sym} 3080 600 0 0 {name=l58 lab=BIASNC}
 C {lab_pin.sym} 3120 630 0 1 {name=l59 lab=nf2}
 C {lab_pin.sym} 3120 600 0 1 {name=l60 lab=VSSA}
 T {small cascode, small source node} 3160 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1000 0 0 {name=MPF l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1000 0 0 {name=MPF l=0.3u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 970 0 1 {name=l61 lab=VDDA}
 C {lab_pin.sym} 3080 1000 0 0 {name=l62 lab=BIASP}
 C {lab_pin.sym} 3120 1030 0 1 {name=l63 lab=pf1}
 C {lab_pin.sym} 3120 1000 0 1 {name=l64 lab=VDDA}
-T {8 PMOS units: matches MNF} 3160 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=MPFS l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 PMOS units: matches MNF} 3160 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=MPFS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -230 0 1 {name=l65 lab=pf1}
 C {lab_pin.sym} 3580 -200 0 0 {name=l66 lab=fb}
 C {lab_pin.sym} 3620 -170 0 1 {name=l67 lab=pf2}
 C {lab_pin.sym} 3620 -200 0 1 {name=l68 lab=VDDA}
 T {switch scaled with the source, little charge} 3660 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MPFC l=0.13u w=12.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MPFC l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 170 0 1 {name=l69 lab=pf2}
 C {lab_pin.sym} 3580 200 0 0 {name=l70 lab=BIASPC}
 C {lab_pin.sym} 3620 230 0 1 {name=l71 lab=OUTN}

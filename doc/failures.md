@@ -271,18 +271,29 @@ drift after the stop no longer depended on the residue, and the codes
 advanced evenly. Bias lines held by ideal buffers (14:56 UTC) left the 5 %
 error in place.
 
-The fix is not built yet. Either the next stage's top plate must open before
-its comparators fire (a short delay from DONEIN to the comparator clock,
-taken from the decide_time budget), or the kickback must be cut (a
-preamplifier or cascoded input pair). Stage 3's offset of about -40 mV after
-trim stays with the buffers and comes from its light load.
+Fix. The sub-ADC of stages 2 and 3 now fires on FIRE, which
+mdac_switches23 makes from the top-plate switch's own gate signal through two
+inverters, so its comparators start only after the top plates are open: the
+kickback still moves the previous output, but no longer the sample. Stage 3's
+output now carries a stage-2 capacitor array with its top plates on VCMX, the
+load that stages 1 and 2 see from the next stage, and the stage-level search
+of stage 3 carries it too. With both, the fine sources went from 8 to 10
+units. A whole-core sweep of 33 inputs two LSB apart at tt, trims 67, 82 and
+95 (scratch copies with the committed sweep deck's nodes, runs ending 17:22
+to 17:42 UTC; `make gains` is that sweep) gave:
 
-Trial. On copies with the fine sources at 10 and 12 units instead of 8, the
-same sweep forced no DONE in any stage, and stage 1 kept to a straight line
-within 1.8 mV. The gain errors stayed (5.6 %, 17 % and 16 %), and stage 3's
-offset grew to -76 and -108 mV, beyond what its trim can remove, so the
-change was not kept. It needs stage 3's output load matched to the other
-stages' first.
+| Copy | Gain error, stages 1/2/3 | Left about a line | Stage-2 forced | Stage-2 margin | Stage-3 offset |
+|---|---|---|---|---|---|
+| landed design | -2.8, -6.3, -6.4 % | 21, 20, 8 mV | 11 | -0.09 ns | -42 mV |
+| FIRE | -0.4, -0.1, -0.2 % | 1.7, 1.7, 3.2 mV | 5 | -0.06 ns | -31 mV |
+| FIRE, stage-3 load | -0.3, -0.1, -0.1 % | 2.1, 1.3, 2.5 mV | 4 | -0.05 ns | +23 mV |
+| same, 10 fine units | -0.3, -0.1, -0.2 % | 3.4, 1.3, 2.5 mV | 0 | 0.27 ns | 0 mV |
+| same, 12 fine units | -0.3, -0.2, -0.3 % | 5.2, 1.9, 5.0 mV | 0 | 0.42 ns | -20 mV |
+
+The figures are scripts/stage_gains.py's on each copy's waveform, over
+inputs within full scale. The codes of the last two advanced by two in every
+step. Ten units were kept: twelve add margin to stage 2's DONE but bend stage
+1's residue by 5.2 mV about its line, more than the 4 mV of residue_error.
 
 ## 24 Code fold at -1.5 and -2 times full scale
 
