@@ -16,13 +16,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from adc_codes import codes_seen, order_errors, sample_codes  # noqa: E402
+from adc_codes import codes_seen, order_errors, ramp_conversions, sample_codes  # noqa: E402
 from adc_runs import PERIOD, BenchError, deck_text, dones, segment, simulate  # noqa: E402
 from cal_clocks import settle_clock, trim_history  # noqa: E402
 from waveform import WaveformError, column, rising_edges, value_at  # noqa: E402
 
 # DOUT is read this long after each rising CLK edge
 DOUT_DELAY = 3e-9
+
+# clocks from the sampling edge to DOUT, and the sampling instant after CLK
+LATENCY = 3
+APERTURE = 6.25e-9
 
 
 # ------------------------------------------------------------------------------
@@ -72,16 +76,23 @@ def main(arguments=None):
                     for index in range(options.segments)]
             tables = [run.result() for run in runs]
 
-        codes, ramp_dones = [], 0
+        # Each segment converts its first and last levels several times, in
+        # its warm-up and while the pipeline empties. A continuous ramp
+        # converts each level once, coming from the level below, so only
+        # those conversions are judged. segment_steps_back counts every
+        # conversion of each segment, the held ones too.
+        codes, held, ramp_dones = [], [], 0
         ramp_start = 150e-9 + 8 * PERIOD
-        for part in tables:
-            # from the first ramp sample to the end, past the pipeline latency
+        step = (options.high - options.low) / (options.segments * options.samples)
+        for index, part in enumerate(tables):
             samples = sample_codes(part, ramp_start, part["time"][-1] - PERIOD, DOUT_DELAY)
-            codes += [code for _, code in samples]
+            codes += [code for _, code in ramp_conversions(part, samples, LATENCY, APERTURE, step, index == 0)]
+            held.append([code for _, code in samples])
             ramp_dones += dones(part, ramp_start)
         print(f"conversions = {len(codes)}")
         print(f"codes_seen = {codes_seen(codes)}")
         print(f"order_errors = {order_errors(codes)}")
+        print(f"segment_steps_back = {sum(order_errors(part) for part in held)}")
         print(f"ramp_forced_dones = {ramp_dones}")
         print("codes: " + " ".join(str(code) for code in codes))
     except (WaveformError, BenchError) as error:

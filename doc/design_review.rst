@@ -95,8 +95,8 @@ The table gives the findings of the first review.
      - serious
      - ZERO also forces the decision to MID, inside ``decision``.
      - Row ``calibration_offset`` (``calibrate_offset``, tt): stage 3's
-       search ends on code 95 with the input shorted and with +30 mV on it
-       (12:21 UTC). The logic-bench half passes in ``logic``.
+       search ends on code 105 with the input shorted and with +30 mV on it
+       (18:04 UTC). The logic-bench half passes in ``logic``.
    * - R9
      - Simulation time was undercounted, about 12 s a clock for 960 devices.
      - moderate
@@ -170,11 +170,13 @@ table gives its cases and where each stands. Figures name their runs, all
      - The held error of ``stage_timing`` moves with the residue, by 28 mV
        at ss_cold, so one trim code leaves up to 14 mV.
      - serious
-     - Not fixed. With the fine sources now sized for the core's load, the
-       short bench (whose OUT carries less load than the core's) reads -102
-       to -113 mV at tt and -61 to -113 mV at ss_cold (11:50 UTC). In the
-       core at tt, VX at the stop stays within -11 to -13 mV over the cost
-       run's inputs (11:48 UTC).
+     - In the core, the error that grew with the residue came from the next
+       stage's comparators kicking OUT before that stage's sample was
+       locked. They now fire after the top plates open, stage 3 carries the
+       other stages' output load, and the fine sources have 10 units
+       (design failure notes, section 23). ``stage_gains`` at tt (18:02 UTC)
+       leaves 4.2, 1.7 and 4.8 mV about a straight line in stages 1 to 3.
+       The short bench still carries less load than the core.
      - Pending (``review-R10``): the spread row on a stage bench that
        carries the core's load.
    * - R11
@@ -205,12 +207,12 @@ table gives its cases and where each stands. Figures name their runs, all
      - In the whole core, stages 1 and 2 end every conversion on the forced
        DONE.
      - serious
-     - A faster detector second stage and fine sources sized for the core's
-       load (design failure notes, sections 21 and 22). At tt every DONE
-       after the search now comes from the crossing, with at least 0.58 ns
-       (stage 1) and 0.26 ns (stage 2) to spare in the ``calramp`` search
-       (12:26 UTC). At ss_cold both stages are still forced in every
-       conversion, and ``calibrate`` there ends with CAL_RANGE high
-       (13:34 UTC).
+     - A faster detector second stage, fine sources sized for the core's
+       load, and then 10 fine units once the sample no longer took the
+       comparators' kickback (design failure notes, sections 21 to 23). At
+       tt no DONE is forced in ``calramp`` (18:45 UTC), and stage 2 keeps
+       0.30 ns to spare in ``stage_gains`` (18:02 UTC). At ss_cold stages 1,
+       2 and 3 are forced in 95, 107 and 125 of 130 conversions of
+       ``calibrate`` (18:21 UTC), which ends with CAL_RANGE high.
      - Every whole-ADC bench prints its forced DONEs. The row per corner is
        pending (``review-R15``).

@@ -40,6 +40,30 @@ def ideal_code(differential):
     return min(max(code, 0), CODES - 1)
 
 
+def ramp_conversions(table, samples, latency, aperture, step, keep_first=True):
+    """(input, code) of each conversion whose input, taken latency clocks
+    before its code, rose by at least half a step since the conversion
+    before. A segment's held levels are converted several times, and only
+    the first conversion of each level belongs to a continuous ramp."""
+    times = table["time"]
+    vinp, vinn = column(table, "vinp"), column(table, "vinn")
+    period = samples[1][0] - samples[0][0] if len(samples) > 1 else None
+    if period is None:
+        raise WaveformError("fewer than two clock edges")
+    kept, previous = [], None
+    for edge, code in samples:
+        when = edge - latency * period + aperture
+        if when < times[0]:
+            raise WaveformError("the latency reaches back before the waveform starts")
+        level = value_at(times, vinp, when) - value_at(times, vinn, when)
+        if previous is None and keep_first or previous is not None and level - previous >= 0.5 * step:
+            kept.append((level, code))
+        previous = level
+    if not kept:
+        raise WaveformError("no conversion of a rising input")
+    return kept
+
+
 def code_errors(table, samples, latency, aperture):
     """Largest |code - ideal|, the input taken latency clocks earlier at the
     sampling instant, aperture after that clock's rising edge."""

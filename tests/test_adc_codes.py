@@ -101,3 +101,31 @@ def test_missing_vector_named():
     table = read_table(CASES / "calibration_settles.dat")
     with pytest.raises(WaveformError, match="dout5"):
         adc_codes.sample_codes(table, 0, 1, 3e-9)
+
+
+# conversions of a segmented ramp
+def held_ramp():
+    """Input held at 0, ramped by 1 a clock to 3, then held; one clock is 1."""
+    times = [float(t) for t in range(12)]
+    levels = [0, 0, 0, 0, 1, 2, 3, 3, 3, 3, 3, 3]
+    table = {"time": times, "vinp": [0.5 * v for v in levels], "vinn": [-0.5 * v for v in levels]}
+    samples = [(float(edge), code) for edge, code in zip(range(1, 11), [9, 9, 9, 10, 11, 12, 12, 11, 12, 12])]
+    return table, samples
+
+
+def test_ramp_conversions_keep_each_level_once():
+    table, samples = held_ramp()
+    kept = adc_codes.ramp_conversions(table, samples, 1, 0.0, 1.0)
+    assert kept == [(0.0, 9), (1.0, 11), (2.0, 12), (3.0, 12)]
+
+
+def test_ramp_conversions_drop_the_first_level_of_a_later_segment():
+    table, samples = held_ramp()
+    kept = adc_codes.ramp_conversions(table, samples, 1, 0.0, 1.0, keep_first=False)
+    assert [level for level, _ in kept] == [1.0, 2.0, 3.0]
+
+
+def test_ramp_conversions_reaching_before_the_waveform_fail():
+    table, samples = held_ramp()
+    with pytest.raises(WaveformError, match="latency"):
+        adc_codes.ramp_conversions(table, samples, 5, 0.0, 1.0)

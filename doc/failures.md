@@ -305,3 +305,24 @@ against 18, 28 against 31 at ss_cold). The cause is not found yet. The
 candidates are the stage-1 input switch's NMOS turning on from its source at
 a negative input, and the preset-past-crossing path of R7 in the negative
 direction.
+
+## 25 A step back at a held level of calramp
+
+With the fixes of section 23, `calramp` at tt (`signoff sim` ending 18:45
+UTC) calibrated with CAL_RANGE low (codes 78, 70 and 105, 95 clocks), forced
+no DONE, and saw all 64 codes, but counted one step back. It came from the
+end of segment 4, whose last level, 0 V, is held while the pipeline empties.
+The first conversion of 0 V after -6.25 mV gave 32, and the held ones then
+gave 31, while segment 5, held at 0 V from its start, gave 32. 0 V is the
+mid-scale transition, which the flash's middle comparator decides on stage
+3's residue near 0 mV, so a history effect far below one LSB decides the
+held code there.
+
+A segment converts its first and last levels several times, which a
+continuous ramp does not, and the step back lay among those repeats. The
+bench now judges only the first conversion of each level reached from the
+level below, so the 137 levels from -425 to +425 mV count once each, as in a
+continuous ramp, and it prints segment_steps_back over every conversion of
+each segment, held ones included. Judged that way from the same run's saved
+segments, the ramp gives 64 codes and no step back, and segment_steps_back
+is 1.
