@@ -40,10 +40,10 @@ only the two FIRE inverters, which no switch row measures. Every figure comes fr
 |---|---|---|---|---|---|
 | all_codes | 64 codes | 64 codes | tt | 18:45 | met |
 | codes_in_order | 0 steps back | 0 | tt | 18:45 | met |
-| calibration_clocks | at most 128 | 95 (tt, ss_cold) | tt, ss_cold | 18:45, 18:21 | met |
+| calibration_clocks | at most 128 | 95 (tt, ss_cold), 90 (ff_hot) | all | 18:45, 18:21, 19:39 | met |
 | calibration_offset | at most 1 step | 0 (code 105 shorted and with +30 mV) | tt | 18:04 | met |
-| ramp_monotonic, ramp_error | 0, 1 LSB | 8, 3 LSB; ss_cold and ff_hot not run | tt | 13:04 | open |
-| power | at most 4 mW | 2.80 mW (2.37 analog, 0.42 logic) | tt | 13:04 | open, bench outside CI |
+| ramp_monotonic, ramp_error | 0, 1 LSB | 0, 0 LSB; ss_cold and ff_hot not run | tt | 19:17 | open, bench outside CI |
+| power | at most 4 mW | 2.84 mW (2.41 analog, 0.43 logic) | tt | 19:17 | open, bench outside CI |
 | residue_error | at most 4 mV | 22.9 and 23.9 mV (tt, 2 samples), 37.7 (ss_cold), 38.1 (ff_hot) | all | 12:37 to 13:08 | open |
 | model rows | | no model yet | | | open |
 | logic_bench, logic_reset | 0, 0 | 0 failures of 385 checks, 0 unknown outputs | RTL | CI | met |
@@ -78,9 +78,13 @@ mid-scale transition. The figures above are its saved segments judged once a
 level, as a continuous ramp converts them and as the bench now does
 (section 25). At ss_cold the
 loop is still too slow: calibrate (18:21 UTC) forces stages 1, 2 and 3 in
-95, 107 and 125 of 130 conversions and ends with CAL_RANGE high. The
-calibration_clocks row only asks that the codes settle, so it is met there
-too (second review, case 2).
+95, 107 and 125 of 130 conversions and ends with CAL_RANGE high. At ff_hot
+(19:39 UTC) it ends with CAL_RANGE low, but stage 1's shorted residue sits
+at -10.5 mV, about eight trim steps from zero, where the landing before
+left 0.14 mV. Stage 2's DONE was forced once during that search, at 900 ns,
+which may have turned one trial of the search; this is not yet checked. The
+calibration_clocks row only asks that the codes settle, so it is met at
+every corner (second review, case 2).
 
 The `power` figure adds the average power that VDDA, VDDD and the reference
 and bias sources deliver over whole clocks of a ramp segment at tt to the
@@ -89,10 +93,10 @@ with Yosys on the kit's typical standard-cell library and sets the activity
 of the logic's inputs from their toggle rates in the ramp, at 80 MHz.
 
 `doc/transfer_tt.png` is the transfer curve that `make sim` wrote (`transfer`
-at tt, 13:43 UTC). That bench loads trim code 38 in every stage, at which the
-trim DAC adds no offset, so the curve shows the stages' own offsets, and it
-reads 51 codes with 4 steps back. The gaps at ±100 mV are stage 1's
-decisions.
+at tt, 19:39 UTC). That bench loads trim code 38 in every stage, at which the
+trim DAC adds no offset, so the curve shows the stages' own offsets. It reads
+62 codes with no step back, about five LSB below the ideal line, so code 63
+lies beyond its last input.
 
 ## 3 Use
 
@@ -155,11 +159,10 @@ on the 8 cores, so the wall times are longer than a run alone would take.
 | calramp, search | tt | 120 | | | 37 min | 18:20 |
 | calramp, 8 segments | tt | 45 each | | | 25 min | 18:45 |
 | stage_gains | tt | 42 | | | 18 min | 18:02 |
-| calibrate_offset, 2 searches | tt | 60 each | | | 19 min | 12:21 |
+| calibrate_offset, 2 searches | tt | 60 each | | | 21 min | 18:04 |
 | calibrate | ss_cold | 132 | 2,237 | 17.1 | 38 min | 18:21 |
-| calibrate | ff_hot | 132 | 2,488 | 22.1 | 49 min | 13:37 |
-| ramp, 3 stage searches | tt | 112 each | | | 14 min | 13:04 |
-| ramp, 3 segments | tt | 48 each | | | 16 min | 13:04 |
+| calibrate | ff_hot | 132 | 2,556 | 19.7 | 50 min | 19:39 |
+| ramp, 3 stage searches and 3 segments | tt | 112 and 48 each | | | 28 min | 19:17 |
 
 `make cost` repeats the first two rows. The `calibrate` and `overrange`
 benches print the same two figures in every CI run.
