@@ -95,7 +95,7 @@ of the logic's inputs from their toggle rates in the ramp, at 80 MHz.
 `doc/transfer_tt.png` is the transfer curve that `make sim` wrote (`transfer`
 at tt, 19:39 UTC). That bench loads trim code 38 in every stage, at which the
 trim DAC adds no offset, so the curve shows the stages' own offsets. It reads
-62 codes with no step back, about five LSB below the ideal line, so code 63
+62 codes with no step back, three to five LSB below the ideal line, so code 63
 lies beyond its last input.
 
 ## 3 Use
