@@ -87,8 +87,9 @@ The table gives the findings of the first review.
        already reads past the crossing, and a forced DONE comes from the early
        phase edge.
      - Row ``overrange`` (tt and ss_cold) runs in CI and is pending with 8
-       and 10 fold errors: the negative overdrives of 1.5 and 2 times full
-       scale still fold (``overrange``, 12:02 and 12:01 UTC).
+       and 11 fold errors: the negative overdrives of 1.5 and 2 times full
+       scale still fold (``overrange`` at tt, 17:56 UTC, and the CI run
+       ending 20:47 UTC at ss_cold).
    * - R8
      - During stage 3's search, upstream offsets make stage 3 decide -1 on a
        zeroed sample and the search runs to a range end.

@@ -33,7 +33,8 @@ marked open stand in `signoff/pending` with their reason. The Run column
 names the run behind each figure: CI is the CI run of 2026-12-25 at 08:27 UTC
 (`.ci/run` on a clean clone), taken for blocks that have not changed since,
 and a time is a `signoff sim` run of the same day ending then, on the
-schematics of this landing. Since that CI run, mdac_switches23 has gained
+schematics of this landing. CI 20:47 is `.ci/run` on a clean clone of
+commit 066ff07 of the same day, ending then. Since the 08:27 CI run, mdac_switches23 has gained
 only the two FIRE inverters, which no switch row measures. Every figure comes from the schematics.
 
 | Row | Limit | Value | Corners | Run | Status |
@@ -62,7 +63,7 @@ only the two FIRE inverters, which no switch row measures. Every figure comes fr
 | flash_threshold | at most 25 mV | 6.5 mV (ff_hot) | all | CI | met |
 | clock_nonoverlap | at least 0.15 ns | 0.190 ns (ff_hot) | all | CI | met |
 | lag_spread | at most 0.5 mV | 0.510 mV | ss_cold | 17:53 | open |
-| overrange | 0 | 8 (tt); 10 (ss_cold) before the FIRE change | tt, ss_cold | 17:56, 12:01 | open |
+| overrange | 0 | 8 (tt), 11 (ss_cold) | tt, ss_cold | 17:56, CI 20:47 | open |
 
 The whole ADC converts at tt with every code and no step back. Its
 calibration ends with CAL_RANGE low after 95 clocks, and no DONE after it is

@@ -326,3 +326,15 @@ continuous ramp, and it prints segment_steps_back over every conversion of
 each segment, held ones included. Judged that way from the same run's saved
 segments, the ramp gives 64 codes and no step back, and segment_steps_back
 is 1.
+
+## 26 Stage 1 eight steps off after calibration at ff_hot
+
+After the changes of section 23, `calibrate` at ff_hot (`signoff sim` ending
+19:39 UTC) still ended with CAL_RANGE low, but stage 1's shorted residue sat
+at -10.5 mV, about eight trim steps from zero, where the landing before left
+0.14 mV. Stage 2's DONE was forced once during the search, at 900 ns, while
+every other forced DONE of the run lies in the six conversions after reset.
+A forced DONE during a trial can turn the sign that the search reads, and an
+eight-step error matches one bit of weight 8. The cause is not confirmed and
+no fix is built. The pending row of the second review, case 2, carries the
+figure, and its calibrate check would fail on it.
