@@ -11,6 +11,10 @@ T {PRESET lasts three inverter delays. TRIP is checked for the past-crossing cas
 from the end of PRESET until c5 falls. F is set by the coarse trip, DONE by TRIP falling
 with F set, by TRIP in the window, or by EARLY low. The DONE latch holds through dl, not
 through DONE, because the next stage loads DONE too heavily for a short PRESET to clear it.
+hold is PRESET stretched by the slow discharge of hs, and DONE cannot rise while hold is
+high, even when the window sets the latch at once. DONE clocks the next stage's comparators
+or the flash, and a low pulse as short as PRESET does not reset them, so they would keep
+the previous conversion's decision.
 TRIP stops COARSE through one gate and FINE through two.} -400 -1080 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=VDDD}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=VSSD}
@@ -266,12 +270,12 @@ C {lab_pin.sym} 6080 200 0 0 {name=l158 lab=db}
 C {lab_pin.sym} 6120 230 0 1 {name=l159 lab=VSSD}
 C {lab_pin.sym} 6120 200 0 1 {name=l160 lab=VSSD}
 T {matches DLP} 6160 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6100 600 0 0 {name=MDOP0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6120 570 0 1 {name=l161 lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 600 0 0 {name=MDOP0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6120 570 0 1 {name=l161 lab=do_p}
 C {lab_pin.sym} 6080 600 0 0 {name=l162 lab=db}
 C {lab_pin.sym} 6120 630 0 1 {name=l163 lab=DONE}
 C {lab_pin.sym} 6120 600 0 1 {name=l164 lab=VDDD}
-T {NAND2: latched DONE or EARLY low} 6160 660 0 0 0.2 0.2 {}
+T {OAI: latched DONE once hold falls, or EARLY low} 6160 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6100 1000 0 0 {name=MDOP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6120 970 0 1 {name=l165 lab=VDDD}
 C {lab_pin.sym} 6080 1000 0 0 {name=l166 lab=EARLY}
@@ -387,6 +391,55 @@ C {lab_pin.sym} 8880 1000 0 0 {name=l238 lab=tb}
 C {lab_pin.sym} 8920 1030 0 1 {name=l239 lab=VSSD}
 C {lab_pin.sym} 8920 1000 0 1 {name=l240 lab=VSSD}
 T {1.5u: second trip stops FINE} 8960 1060 0 0 0.2 0.2 {}
+T {DONE hold-off} 4560 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 1400 0 0 {name=MHSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 1370 0 1 {name=l249 lab=VDDD}
+C {lab_pin.sym} 4580 1400 0 0 {name=l250 lab=prb}
+C {lab_pin.sym} 4620 1430 0 1 {name=l251 lab=hs}
+C {lab_pin.sym} 4620 1400 0 1 {name=l252 lab=VDDD}
+T {0.5u: charges hs during PRESET} 4660 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1800 0 0 {name=MHSN l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 1770 0 1 {name=l253 lab=hs}
+C {lab_pin.sym} 4580 1800 0 0 {name=l254 lab=VDDD}
+C {lab_pin.sym} 4620 1830 0 1 {name=l255 lab=VSSD}
+C {lab_pin.sym} 4620 1800 0 1 {name=l256 lab=VSSD}
+T {0.15u/8u: always on, its slow discharge of hs sets the hold-off} 4660 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 1400 0 0 {name=MHRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5120 1370 0 1 {name=l257 lab=VDDD}
+C {lab_pin.sym} 5080 1400 0 0 {name=l258 lab=hs}
+C {lab_pin.sym} 5120 1430 0 1 {name=l259 lab=hr}
+C {lab_pin.sym} 5120 1400 0 1 {name=l260 lab=VDDD}
+T {0.5u/0.3u: squares up hs} 5160 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1800 0 0 {name=MHRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 1770 0 1 {name=l261 lab=hr}
+C {lab_pin.sym} 5080 1800 0 0 {name=l262 lab=hs}
+C {lab_pin.sym} 5120 1830 0 1 {name=l263 lab=VSSD}
+C {lab_pin.sym} 5120 1800 0 1 {name=l264 lab=VSSD}
+T {matches HRP} 5160 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1400 0 0 {name=MHOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 1370 0 1 {name=l265 lab=VDDD}
+C {lab_pin.sym} 5580 1400 0 0 {name=l266 lab=hr}
+C {lab_pin.sym} 5620 1430 0 1 {name=l267 lab=hold}
+C {lab_pin.sym} 5620 1400 0 1 {name=l268 lab=VDDD}
+T {1u/0.5u: drives the two DONE gates} 5660 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1800 0 0 {name=MHON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1770 0 1 {name=l269 lab=hold}
+C {lab_pin.sym} 5580 1800 0 0 {name=l270 lab=hr}
+C {lab_pin.sym} 5620 1830 0 1 {name=l271 lab=VSSD}
+C {lab_pin.sym} 5620 1800 0 1 {name=l272 lab=VSSD}
+T {matches HOP} 5660 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 1400 0 0 {name=MDOP2 l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6120 1370 0 1 {name=l273 lab=VDDD}
+C {lab_pin.sym} 6080 1400 0 0 {name=l274 lab=hold}
+C {lab_pin.sym} 6120 1430 0 1 {name=l275 lab=do_p}
+C {lab_pin.sym} 6120 1400 0 1 {name=l276 lab=VDDD}
+T {24u: in series with DOP0, keeps the DONE edge} 6160 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 600 0 0 {name=MDON2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 570 0 1 {name=l277 lab=DONE}
+C {lab_pin.sym} 6580 600 0 0 {name=l278 lab=hold}
+C {lab_pin.sym} 6620 630 0 1 {name=l279 lab=do_s}
+C {lab_pin.sym} 6620 600 0 1 {name=l280 lab=VSSD}
+T {1u: holds DONE low beside DON0, light load on DONE} 6660 660 0 0 0.2 0.2 {}
 T {Estimated wire loads} 10160 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 10200 -200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 10200 -230 0 1 {name=l241 lab=DONE}

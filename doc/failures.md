@@ -301,7 +301,83 @@ step. Ten units were kept: twelve add margin to stage 2's DONE but bend stage
 and at the positive 1.5 and 2 times, but codes 4 and 12 at -1.5 and -2 times,
 at tt and at ss_cold. There the input pin on the VINP side sits at -0.1 and
 -0.2 V. Some first conversions after a return were also one code off (16
-against 18, 28 against 31 at ss_cold). The cause is not found yet. The
-candidates are the stage-1 input switch's NMOS turning on from its source at
-a negative input, and the preset-past-crossing path of R7 in the negative
-direction.
+against 18, 28 against 31 at ss_cold).
+
+Cause. A copy of the bench with the stage nodes saved (tt, 18:23 UTC) gave
+the same codes as the committed bench (18:01 UTC). In each folded conversion
+the stage after the first stage whose target lies below its preset decides
+MID instead of DOWN: stage 3 at -1.5 times, stages 2 and 3 at -2 times, so
+the code is 28 - 16 - 8 = 4 or 28 - 16 = 12. That first stage takes the
+preset-past-crossing path of R7 and raises DONE again 0.4 ns after the preset
+pulled it low. DONE clocks the next stage's comparators (FIRE follows
+top_off) or the flash, and this pulse is shorter than a strongarm_n reset.
+Two comparators and the decision cell in a scratch deck (18:30 UTC) kept
+their previous decision after resets of up to 0.4 ns at tt and ss_cold and
+0.3 ns at ff_hot, and VALID fell fully only after 0.5 ns at tt and 0.7 ns at
+ss_cold. In the saved waveform stage 2's VALID stays high through the short
+FIRE pulse, and D2 and D3 repeat the MID of the last in-range conversion
+before the overdrive. The input switch plays no part: the differential
+sampled on Cs and Cf follows the input to within 4.3 mV in every
+conversion, far from what would move D1.
+
+Fix. `ramp_control` keeps DONE low while its node `hold` is high. `hold` is
+PRESET stretched by the slow discharge of a small node through a 0.15/8 um
+NMOS, and DONE's output gate takes it beside the latch. A scratch deck of
+`ramp_control` alone (19:28 UTC) gives the figures below, against the
+committed cell.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DONE low on the past-crossing path, before | 0.44 ns | 0.59 ns | 0.40 ns |
+| DONE low on the past-crossing path, after | 1.43 ns | 1.78 ns | 1.61 ns |
+| DONE fall after AMPLIFY, change | +9 ps | +15 ps | +8 ps |
+| DONE rise after the second trip, change | +5 ps | +11 ps | +3 ps |
+
+`stage_timing` (19:29 UTC) gives DONE 3 to 14 ps later than the committed
+cell at the three corners, with the held outputs within 0.2 mV. The
+following table gives the `overrange` bench at tt before and after the fix,
+as the overdriven codes and the first code after the return.
+
+| Step | Reference | 18:01 UTC, before | 19:42 UTC, after |
+|---|---|---|---|
+| +1.25 FS, return to -144 mV | 16 | 63 63 63, 16 | 63 63 63, 16 |
+| -1.25 FS, return to +156 mV | 41 | 0 0 0, 41 | 0 0 0, 41 |
+| +1.5 FS, return to +6 mV | 28 | 63 63 63, 29 | 63 63 63, 29 |
+| -1.5 FS, return to +6 mV | 28 | 4 4 4, 29 | 0 0 0, 29 |
+| +2 FS, return to -144 mV | 16 | 63 63 63, 16 | 63 63 63, 16 |
+| -2 FS, return to +156 mV | 41 | 12 12 12, 41 | 0 0 0, 41 |
+
+fold_errors fell from 8 to 2 at tt, no DONE was forced in the in-range
+window, and the least DONE margins of stages 1 to 3 are 0.814, 0.472 and
+1.049 ns against 0.858, 0.468 and 1.059 ns before. At ss_cold the same
+commit without the fix (20:01 UTC) gave 11 fold errors and with it (19:41
+UTC) 4: every negative overdrive now gives 0, +1.25 FS gives 55 55 55 in
+both runs, and the first code after -1.25 FS is 42 against a reference of
+44 that the later conversions at that level (40) do not hold either. The
+code of 55 comes with every DONE of stages 1 and 2 forced at ss_cold
+(section 21) and is not examined here.
+
+Open: the first conversion after +-1.5 FS. Both remaining errors at tt are
+the first conversion at +6 mV, 29 against 28. At these trim codes that level
+lies 11 to 23 mV from the 28/29 edge at stage 3's output, 1.4 to 2.9 mV at
+the input (copies at 18:23 and 19:21 UTC), and the first conversion after a
+1.5 times overdrive moves by more. Stage 2's Cs and Cf still hold the
+previous stage-2 references and output when its input switches close, in
+the middle of stage 1's 0.38 ns preset, and the preset cannot remove that
+charge. With stage 2's output held at +1.17 V after a positive overdrive,
+stage 1's preset ends at -0.68 V instead of -0.87 V, and after a negative
+overdrive at -1.00 to -1.05 V. Stage 1's held residue then moves by +4.0 to
++5.4 mV after a positive overdrive and by 0 to -2.4 mV after a negative one
+(a diagnostic copy with the bias lines held by sources, 19:05 UTC). Without
+those sources BIASPC also differs by 3 to 11 mV, averaged over the first
+conversion after an overdrive, as the ramps ran for the whole phase or not
+at all (the 18:23 UTC copy). Shorting OUTP to OUTN during each stage's
+sample phase (a trial, 19:21 UTC) left the preset end of the first
+conversion at -0.71 and -0.73 V and was dropped.
+
+The remedy is to put the bottom plates of stages 2 and 3 on VCM at the start
+of their sample phase, before their input switches close, so that the
+charge that lands on the previous output during its preset is the same
+after every conversion. It changes when stages 2 and 3 start to track and
+needs the lag, residue and calibration benches again, so it is not built in
+this change.
