@@ -8,6 +8,9 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD     := build
 NETLIST   := $(BUILD)/netlist
 RTL_OUT   := $(BUILD)/rtl
+LAYOUT    := $(BUILD)/layout
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(NETLIST)/%.spice,$(SCHEMATICS))
@@ -16,7 +19,7 @@ RTL        := rtl/adc_logic_cosim.sv rtl/adc_logic.sv rtl/alignment.sv \
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl sim cost gains ramp residue test pytest signoff clean
+.PHONY: all netlist rtl sim cost gains ramp residue layout test pytest signoff clean
 
 all: netlist rtl
 
@@ -43,6 +46,19 @@ rtl: $(RTL_OUT)/adc_logic.vvp
 $(RTL_OUT)/adc_logic.vvp: $(RTL)
 	@mkdir -p $(RTL_OUT)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Stage 1 layout
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUT)/stage1.gds
+	$(PYTHON_EXE) scripts/layout_rules.py $(LAYOUT)/stage1.gds
+
+$(LAYOUT)/stage1.gds: layout/stage1.tcl
+	@mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl < /dev/null > $(LAYOUT)/stage1.log 2>&1 \
+	  || { tail -20 $(LAYOUT)/stage1.log; exit 1; }
+	@test -s $(LAYOUT)/stage1.spice || { echo "stage1.tcl wrote no extracted netlist"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Whole ADC on a ramp at typical
