@@ -34,12 +34,77 @@ proc place {def name x y} {
 
 # One PCell of each size, so every unit of an array is the same cell
 proc unit_cell {device args} {
-    set host unit_[string map {. p} [join [list $device {*}$args] _]]
+    global unit_cells
+    set key [list $device {*}$args]
+    if {[dict exists $unit_cells $key]} {return [dict get $unit_cells $key]}
+    # Magic takes a cell name with a dot for a shared library
+    set host unit_[string map {. p} [join $key _]]
     magic::load $host
     box values 0 0 0 0
     magic::gencell sg13g2::$device unit {*}$args
     set def [instance list celldef unit]
+    dict set unit_cells $key $def
     return $def
+}
+set unit_cells [dict create]
+
+# Port labels of a cell, from the lower left of its bounding box
+proc cell_labels {def names} {
+    magic::load $def
+    select top cell
+    lassign [box values] left bottom right top
+    set found [dict create]
+    foreach name $names {
+        findlabel $name
+        lassign [box values] x y
+        dict set found $name [list [expr {$x - $left}] [expr {$y - $bottom}]]
+    }
+    dict set found size [list [expr {$right - $left}] [expr {$top - $bottom}]]
+    return $found
+}
+
+# Subcircuit of a leaf from the schematic netlist
+proc read_leaf {cell} {
+    global root
+    set path [file join $root build netlist $cell.spice]
+    if {![file readable $path]} {error "no netlist $path: run make netlist"}
+    set handle [open $path]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+
+    set devices [dict create]
+    set ports {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {![string match X* [lindex $words 0]]} continue
+        set nets {}
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params $key $value
+            } else {
+                lappend nets $word
+            }
+        }
+        set model [lindex $nets end]
+        set nets  [lrange $nets 0 end-1]
+        dict set devices [string range [lindex $words 0] 1 end] \
+            [dict create model $model nets $nets params $params]
+    }
+    if {$ports eq ""} {error "$path: no .subckt line"}
+    return [dict create ports $ports devices $devices]
+}
+
+proc microns {value} {
+    if {![regexp {^([0-9.eE+-]+)(u?)$} $value -> number unit]} {
+        error "size $value is not in microns"
+    }
+    if {$unit eq "u"} {return [expr {double($number)}]}
+    return [expr {$number * 1e6}]
 }
 
 # Rows are read from the top, one letter a unit
@@ -214,6 +279,267 @@ proc cap_array1 {} {
 }
 
 # ------------------------------------------------------------------------------
+# Transistor rows and their routing channels
+# ------------------------------------------------------------------------------
+# Every device stands with its gate contact up. Gates rise on Metal2 to the
+# gate channel above the rows, sources and drains drop on Metal2 to the
+# diffusion channel below, and each net has one Metal3 track in each channel
+# that it needs. A net in both channels is joined by a Metal4 riser at the
+# right-hand end. A row sits on its own tap strip.
+
+set device_pitch  1.60
+set section_gap   3.00
+set channel_wide  0.30
+set channel_pitch 0.60
+
+proc new_leaf {cell} {
+    global leaf_cell stubs rows_top rows_right
+    set leaf_cell  $cell
+    set stubs      {}
+    set rows_top   0.0
+    set rows_right 0.0
+    magic::load $cell
+    box values 0 0 0 0
+}
+
+proc stub {channel net x y layer} {
+    global stubs
+    lappend stubs [list $channel $net $x $y $layer]
+}
+
+# A row of one device kind from column x, on a tap strip of its bulk net
+proc mos_row {leaf names x} {
+    global leaf_cell device_pitch rows_top rows_right
+    set devices [dict get $leaf devices]
+
+    set placed {}
+    set bulks {}
+    foreach name $names {
+        set device [dict get $devices $name]
+        set params [dict get $device params]
+        if {[dict get $params m] != 1} {error "$name: m other than 1"}
+        set width  [microns [dict get $params w]]
+        set length [microns [dict get $params l]]
+        set fingers [dict get $params ng]
+        set model [dict get $device model]
+        set options [list w $width l $length nf $fingers topc 1 botc 0]
+        # Under 0.58 um the generator's source and drain vias run up to the
+        # gate via, so they are cut to half their length at the bottom.
+        if {$width < 0.58} {lappend options viasrc -50 viadrn -50}
+        set def [unit_cell $model {*}$options]
+        lappend placed [list $name $def [cell_labels $def {D S G}]]
+        lappend bulks [lindex [dict get $device nets] 3]
+    }
+    if {[llength [lsort -unique $bulks]] != 1} {error "row $names: more than one bulk net"}
+    set bulk [lindex $bulks 0]
+    set pmos [string match *pmos [dict get $devices [lindex $names 0] model]]
+
+    magic::load $leaf_cell
+    set left $x
+    set row_top 0.0
+    set column [expr {$x + 0.6}]
+    foreach entry $placed {
+        lassign $entry name def labels
+        lassign [dict get $devices $name nets] drain gate source
+        place $def $name $column 0
+        foreach {terminal net channel} [list D $drain diffusion S $source diffusion G $gate gate] {
+            lassign [dict get $labels $terminal] dx dy
+            stub $channel $net [expr {$column + $dx}] [expr {$dy}] m2
+        }
+        lassign [dict get $labels size] cell_wide cell_high
+        set row_top [expr {max($row_top, $cell_high)}]
+        set column [expr {$column + max($device_pitch, $cell_wide + 0.4)}]
+    }
+    set right [expr {$column - $device_pitch + 1.6}]
+    set rows_top [expr {max($rows_top, $row_top)}]
+
+    # tap strip and rail
+    if {$pmos} {
+        rect nwell [expr {$left - 0.3}] -1.6 [expr {$right + 0.3}] $row_top
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    rect $diffusion $left -1.25 $right -0.55
+    rect metal1 $left -1.1 $right -0.7
+    rect $contact [expr {$left + 0.6}] -1.07 [expr {$right - 0.1}] -0.73
+    rect via1 [expr {$left + 0.1}] -1.05 [expr {$left + 0.4}] -0.75
+    stub diffusion $bulk [expr {$left + 0.25}] -0.9 m2
+
+    set rows_right [expr {max($rows_right, $right)}]
+    return $right
+}
+
+# Tracks, stubs and risers for every stub recorded since new_leaf
+proc route_channels {ports} {
+    global stubs rows_top rows_right channel_wide channel_pitch
+    set half [expr {$channel_wide / 2.0}]
+
+    # one track a net in each channel, in order of first use
+    set tracks [dict create gate {} diffusion {}]
+    set reach  [dict create]
+    foreach entry $stubs {
+        lassign $entry channel net x
+        if {[lsearch [dict get $tracks $channel] $net] < 0} {dict lappend tracks $channel $net}
+        set key [list $channel $net]
+        if {![dict exists $reach $key] || [dict get $reach $key] < $x} {dict set reach $key $x}
+    }
+    foreach port $ports {
+        if {$port in {VXP VXN}} continue
+        if {$port ni [dict get $tracks gate] && $port ni [dict get $tracks diffusion]} {
+            dict lappend tracks diffusion $port
+            dict set reach [list diffusion $port] 1.0
+        }
+    }
+    set level [dict create]
+    set index 0
+    foreach net [dict get $tracks diffusion] {
+        dict set level diffusion $net [expr {-2.2 - $index * $channel_pitch}]
+        incr index
+    }
+    set index 0
+    foreach net [dict get $tracks gate] {
+        dict set level gate $net [expr {$rows_top + 1.0 + $index * $channel_pitch}]
+        incr index
+    }
+
+    # stubs
+    foreach entry $stubs {
+        lassign $entry channel net x y layer
+        set track [dict get $level $channel $net]
+        if {$layer eq "m2"} {
+            rect metal2 [expr {$x - 0.1}] [expr {min($y, $track - $half)}] \
+                [expr {$x + 0.1}] [expr {max($y, $track + $half)}]
+            rect via2 [expr {$x - 0.1}] [expr {$track - $half}] [expr {$x + 0.1}] [expr {$track + $half}]
+        } else {
+            rect metal4 [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] $y
+            rect via3 [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] [expr {$track + $half}]
+        }
+    }
+
+    # risers for nets in both channels
+    set riser [expr {$rows_right + 1.0}]
+    foreach net [dict get $tracks diffusion] {
+        if {$net ni [dict get $tracks gate]} continue
+        set low  [dict get $level diffusion $net]
+        set high [dict get $level gate $net]
+        rect metal4 [expr {$riser - $half}] [expr {$low - $half}] [expr {$riser + $half}] [expr {$high + $half}]
+        foreach y [list $low $high] {
+            rect via3 [expr {$riser - $half}] [expr {$y - $half}] [expr {$riser + $half}] [expr {$y + $half}]
+        }
+        dict set reach [list diffusion $net] $riser
+        dict set reach [list gate $net] $riser
+        set riser [expr {$riser + 0.8}]
+    }
+
+    # tracks and port labels
+    dict for {channel nets} $tracks {
+        foreach net $nets {
+            set y [dict get $level $channel $net]
+            set end [expr {[dict get $reach [list $channel $net]] + 0.25}]
+            rect metal3 0 [expr {$y - $half}] $end [expr {$y + $half}]
+            if {$net in $ports} {
+                pin $net metal3 0 [expr {$y - $half}] 0.6 [expr {$y + $half}]
+                set ports [lsearch -all -inline -not -exact $ports $net]
+            }
+        }
+    }
+    return [dict create gate_top [expr {$rows_top + 1.0 + [llength [dict get $tracks gate]] * $channel_pitch}]]
+}
+
+# A row of MIM capacitors centred on y, joined by TopMetal1 per top net
+proc cap_row {leaf groups x y} {
+    global leaf_cell
+    set devices [dict get $leaf devices]
+    set column $x
+    foreach {top names} $groups {
+        set group_left $column
+        foreach name $names {
+            set device [dict get $devices $name]
+            lassign [dict get $device nets] plus minus
+            if {$plus ne $top} {error "$name: top plate on $plus, not $top"}
+            set side [microns [dict get $device params w]]
+            # The generator holds its Vmim area 0.2 um inside the MIM and
+            # refuses sides under 2 um, which leaves no cut below 1.54 um, so
+            # the limits are lowered to the kit's MIM.a and the area widened.
+            set def [unit_cell cap_cmim w $side l [microns [dict get $device params l]] \
+                wmin 1.14 lmin 1.14 cap_surround 0]
+            magic::load $leaf_cell
+            set plate [expr {$side + 1.2}]
+            set bottom [expr {$y - $plate / 2.0}]
+            place $def $name $column $bottom
+            set centre [expr {$column + $plate / 2.0}]
+            rect metal5 [expr {$centre - 0.35}] [expr {$bottom - 1.05}] [expr {$centre + 0.35}] [expr {$bottom + 0.3}]
+            rect via4   [expr {$centre - 0.30}] [expr {$bottom - 0.95}] [expr {$centre + 0.30}] [expr {$bottom - 0.35}]
+            stub gate $minus $centre [expr {$bottom - 0.35}] m4
+            set column [expr {$column + $plate + 1.0}]
+        }
+        set strip_left  [expr {$group_left + 0.6}]
+        set strip_right [expr {$column - 1.6}]
+        rect metal6 $strip_left [expr {$y - 0.82}] $strip_right [expr {$y + 0.82}]
+        pin $top metal6 $strip_left [expr {$y - 0.82}] [expr {$strip_left + 1.64}] [expr {$y + 0.82}]
+        set column [expr {$column + 2.5}]
+    }
+}
+
+# Centre line of a cap row clear of the gate channel below it
+proc cap_level {leaf caps} {
+    global stubs rows_top channel_pitch
+    set nets {}
+    foreach entry $stubs {
+        if {[lindex $entry 0] eq "gate"} {lappend nets [lindex $entry 1]}
+    }
+    foreach name $caps {lappend nets [lindex [dict get $leaf devices $name nets] 1]}
+    set count [llength [lsort -unique $nets]]
+    return [expr {$rows_top + 1.0 + $count * $channel_pitch + 5.0}]
+}
+
+proc check_placed {leaf names} {
+    foreach {name device} [dict get $leaf devices] {
+        if {[dict get $device model] eq "cparasitic"} continue
+        set count [llength [lsearch -all -exact $names $name]]
+        if {$count != 1} {error "device $name placed $count times"}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# trim_dac1   capacitive trim DAC of stage 1
+# ------------------------------------------------------------------------------
+# Inverters and the AMPLIFY buffer sit in the VDDD well, every plate switch
+# PMOS in the TAP31 well, and the caps above the gate channel, grouped by VX.
+
+set trim_nmos {
+    M2 M4 M16 M26 M36 M42
+    M6 M7 M9 M10 M11 M12 M13 M14
+    M17 M19 M21 M23 M27 M29 M31 M33 M37 M39 M43 M45 M47 M49 M51 M53
+}
+set trim_pmos_vddd  {M1 M3 M15 M25 M35 M41}
+set trim_pmos_tap31 {
+    M5 M8 M18 M20 M22 M24 M28 M30 M32 M34 M38 M40 M44 M46 M48 M50 M52 M54
+}
+set trim_caps {
+    VXP {C3 C5 C9 C10 C13}
+    VXN {C4 C6 C7 C8 C11 C12 C14}
+}
+
+proc trim_dac1 {} {
+    global trim_nmos trim_pmos_vddd trim_pmos_tap31 trim_caps section_gap
+    set leaf [read_leaf trim_dac1]
+    set caps [concat {*}[dict values $trim_caps]]
+    check_placed $leaf [concat $trim_nmos $trim_pmos_vddd $trim_pmos_tap31 $caps]
+
+    new_leaf trim_dac1
+    set x 1.5
+    foreach row [list $trim_nmos $trim_pmos_vddd $trim_pmos_tap31] {
+        set x [expr {[mos_row $leaf $row $x] + $section_gap}]
+    }
+    cap_row $leaf $trim_caps 2.0 [cap_level $leaf $caps]
+    route_channels [dict get $leaf ports]
+}
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -227,9 +553,17 @@ proc write_leaf {cell} {
     ext2spice -o $cell.spice
 }
 
+# Leaves side by side, not yet wired to each other
 proc stage1 {} {
     magic::load stage1
-    place cap_array1 xcaps 0 0
+    box values 0 0 0 0
+    set x 0.0
+    foreach {cell name} {cap_array1 xcaps trim_dac1 xtrim} {
+        place $cell $name $x 0
+        select cell $name
+        set x [expr {[lindex [box values] 2] + 10.0}]
+        select clear
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -241,6 +575,8 @@ proc stage1 {} {
 if {[catch {
     cap_array1
     write_leaf cap_array1
+    trim_dac1
+    write_leaf trim_dac1
     stage1
     write_leaf stage1
 } message]} {
