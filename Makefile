@@ -54,7 +54,8 @@ $(RTL_OUT)/adc_logic.vvp: $(RTL)
 layout: $(LAYOUT)/stage1.gds
 	$(PYTHON_EXE) scripts/layout_rules.py $(LAYOUT)/stage1.gds
 
-$(LAYOUT)/stage1.gds: layout/stage1.tcl
+$(LAYOUT)/stage1.gds: layout/stage1.tcl $(NETLIST)/cap_array1.spice $(NETLIST)/trim_dac1.spice \
+                     $(NETLIST)/mdac_switches1.spice
 	@mkdir -p $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl < /dev/null > $(LAYOUT)/stage1.log 2>&1 \
 	  || { tail -20 $(LAYOUT)/stage1.log; exit 1; }

@@ -103,8 +103,8 @@ proc microns {value} {
     if {![regexp {^([0-9.eE+-]+)(u?)$} $value -> number unit]} {
         error "size $value is not in microns"
     }
-    if {$unit eq "u"} {return [expr {double($number)}]}
-    return [expr {$number * 1e6}]
+    set scale [expr {$unit eq "u" ? 1e3 : 1e9}]
+    return [expr {round($number * $scale) / 1000.0}]
 }
 
 # Rows are read from the top, one letter a unit
@@ -158,7 +158,8 @@ set cap_bottom {A CSP  B CFP  C CSN  D CFN}
 set cap_top    {A VXP  B VXP  C VXN  D VXN}
 set cap_track  {A 1.00 B 2.40 C 3.75 D 5.15}
 
-set cap_unit   4.945
+# The generator grows the MIM from its centre on the 5 nm grid, so the
+# schematic's 4.945 um side is drawn 4.95 um and the plate 6.15 um.
 set cap_plate  6.15
 set cap_pitch  8.00
 set track_wide 0.50
@@ -169,14 +170,30 @@ set strip_high 4.575
 set strap_wide 2.40
 
 proc cap_array1 {} {
-    global cap_pattern cap_bottom cap_top cap_track cap_unit cap_plate cap_pitch
+    global cap_pattern cap_bottom cap_top cap_track cap_plate cap_pitch
     global track_wide bus_wide bus_pitch strip_low strip_high strap_wide
 
     set rows [pattern_rows $cap_pattern]
     check_centroid $rows [dict keys $cap_bottom]
     set height [llength $rows]
     set width  [llength [lindex $rows 0]]
-    set unit   [unit_cell cap_cmim w $cap_unit l $cap_unit]
+
+    # pattern against the schematic
+    set leaf [read_leaf cap_array1]
+    set sides {}
+    foreach letter [dict keys $cap_bottom] {
+        set nets [list [dict get $cap_top $letter] [dict get $cap_bottom $letter]]
+        set listed 0
+        dict for {name device} [dict get $leaf devices] {
+            if {[dict get $device nets] eq $nets} {incr listed}
+            lappend sides [dict get $device params w] [dict get $device params l]
+        }
+        set drawn [llength [lsearch -all -exact [concat {*}$rows] $letter]]
+        if {$drawn != $listed} {error "pattern: $drawn units of $letter, schematic has $listed"}
+    }
+    if {[llength [lsort -unique $sides]] != 1} {error "cap_array1: units differ in size"}
+    set side [microns [lindex $sides 0]]
+    set unit [unit_cell cap_cmim w $side l $side]
 
     magic::load cap_array1
     box values 0 0 0 0
@@ -272,7 +289,6 @@ proc cap_array1 {} {
         }
     }
 
-
     # one name for the ring, so the shorted units read as dummies
     box values 3.0um 3.0um 3.0um 3.0um
     label dummy c metal6
@@ -293,9 +309,10 @@ set channel_wide  0.30
 set channel_pitch 0.60
 
 proc new_leaf {cell} {
-    global leaf_cell stubs rows_top rows_right
+    global leaf_cell stubs rows_top rows_right pinned
     set leaf_cell  $cell
     set stubs      {}
+    set pinned     {}
     set rows_top   0.0
     set rows_right 0.0
     magic::load $cell
@@ -307,7 +324,9 @@ proc stub {channel net x y layer} {
     lappend stubs [list $channel $net $x $y $layer]
 }
 
-# A row of one device kind from column x, on a tap strip of its bulk net
+# A row of one device kind from column x, on a tap strip of its bulk net.
+# Each finger of a device is placed as a device of its own, and LVS merges
+# them back.
 proc mos_row {leaf names x} {
     global leaf_cell device_pitch rows_top rows_right
     set devices [dict get $leaf devices]
@@ -318,16 +337,23 @@ proc mos_row {leaf names x} {
         set device [dict get $devices $name]
         set params [dict get $device params]
         if {[dict get $params m] != 1} {error "$name: m other than 1"}
-        set width  [microns [dict get $params w]]
-        set length [microns [dict get $params l]]
         set fingers [dict get $params ng]
+        set width  [expr {[microns [dict get $params w]] / $fingers}]
+        set length [microns [dict get $params l]]
         set model [dict get $device model]
-        set options [list w $width l $length nf $fingers topc 1 botc 0]
+        set options [list w $width l $length nf 1 topc 1 botc 0]
         # Under 0.58 um the generator's source and drain vias run up to the
         # gate via, so they are cut to half their length at the bottom.
         if {$width < 0.58} {lappend options viasrc -50 viadrn -50}
         set def [unit_cell $model {*}$options]
-        lappend placed [list $name $def [cell_labels $def {D S G}]]
+        set labels [cell_labels $def {D S G}]
+        if {$fingers == 1} {
+            lappend placed [list $name $name $def $labels]
+        } else {
+            for {set finger 1} {$finger <= $fingers} {incr finger} {
+                lappend placed [list $name ${name}_$finger $def $labels]
+            }
+        }
         lappend bulks [lindex [dict get $device nets] 3]
     }
     if {[llength [lsort -unique $bulks]] != 1} {error "row $names: more than one bulk net"}
@@ -339,9 +365,9 @@ proc mos_row {leaf names x} {
     set row_top 0.0
     set column [expr {$x + 0.6}]
     foreach entry $placed {
-        lassign $entry name def labels
+        lassign $entry name instance def labels
         lassign [dict get $devices $name nets] drain gate source
-        place $def $name $column 0
+        place $def $instance $column 0
         foreach {terminal net channel} [list D $drain diffusion S $source diffusion G $gate gate] {
             lassign [dict get $labels $terminal] dx dy
             stub $channel $net [expr {$column + $dx}] [expr {$dy}] m2
@@ -374,7 +400,8 @@ proc mos_row {leaf names x} {
 
 # Tracks, stubs and risers for every stub recorded since new_leaf
 proc route_channels {ports} {
-    global stubs rows_top rows_right channel_wide channel_pitch
+    global stubs rows_top rows_right channel_wide channel_pitch pinned
+    set ports [lmap port $ports {if {$port in $pinned} continue; set port}]
     set half [expr {$channel_wide / 2.0}]
 
     # one track a net in each channel, in order of first use
@@ -387,7 +414,6 @@ proc route_channels {ports} {
         if {![dict exists $reach $key] || [dict get $reach $key] < $x} {dict set reach $key $x}
     }
     foreach port $ports {
-        if {$port in {VXP VXN}} continue
         if {$port ni [dict get $tracks gate] && $port ni [dict get $tracks diffusion]} {
             dict lappend tracks diffusion $port
             dict set reach [list diffusion $port] 1.0
@@ -449,10 +475,13 @@ proc route_channels {ports} {
     return [dict create gate_top [expr {$rows_top + 1.0 + [llength [dict get $tracks gate]] * $channel_pitch}]]
 }
 
-# A row of MIM capacitors centred on y, joined by TopMetal1 per top net
+# A row of MIM capacitors centred on y. The caps of one top net are joined
+# by a TopMetal1 strip, which is a pin where the net is a port and otherwise
+# drops through a Metal5 island to the gate channel.
 proc cap_row {leaf groups x y} {
-    global leaf_cell
+    global leaf_cell pinned
     set devices [dict get $leaf devices]
+    set ports [dict get $leaf ports]
     set column $x
     foreach {top names} $groups {
         set group_left $column
@@ -474,12 +503,24 @@ proc cap_row {leaf groups x y} {
             rect metal5 [expr {$centre - 0.35}] [expr {$bottom - 1.05}] [expr {$centre + 0.35}] [expr {$bottom + 0.3}]
             rect via4   [expr {$centre - 0.30}] [expr {$bottom - 0.95}] [expr {$centre + 0.30}] [expr {$bottom - 0.35}]
             stub gate $minus $centre [expr {$bottom - 0.35}] m4
+            set mim_right [expr {$column + 0.6 + $side}]
             set column [expr {$column + $plate + 1.0}]
         }
         set strip_left  [expr {$group_left + 0.6}]
         set strip_right [expr {$column - 1.6}]
         rect metal6 $strip_left [expr {$y - 0.82}] $strip_right [expr {$y + 0.82}]
-        pin $top metal6 $strip_left [expr {$y - 0.82}] [expr {$strip_left + 1.64}] [expr {$y + 0.82}]
+        if {$top in $ports} {
+            pin $top metal6 $strip_left [expr {$y - 0.82}] [expr {$strip_left + 1.64}] [expr {$y + 0.82}]
+            lappend pinned $top
+        } else {
+            set tap [expr {$mim_right + 2.15}]
+            rect metal6 [expr {$mim_right - 0.5}] [expr {$y - 0.82}] [expr {$mim_right + 3.0}] [expr {$y + 0.82}]
+            rect metal5 [expr {$mim_right + 1.3}] [expr {$y - 2.2}] [expr {$mim_right + 3.0}] [expr {$y + 0.82}]
+            rect via5 [expr {$tap - 0.31}] [expr {$y - 0.31}] [expr {$tap + 0.31}] [expr {$y + 0.31}]
+            rect via4 [expr {$tap - 0.30}] [expr {$y - 2.0}] [expr {$tap + 0.30}] [expr {$y - 1.4}]
+            stub gate $top $tap [expr {$y - 1.4}] m4
+            set column [expr {$column + 3.0}]
+        }
         set column [expr {$column + 2.5}]
     }
 }
@@ -491,9 +532,14 @@ proc cap_level {leaf caps} {
     foreach entry $stubs {
         if {[lindex $entry 0] eq "gate"} {lappend nets [lindex $entry 1]}
     }
-    foreach name $caps {lappend nets [lindex [dict get $leaf devices $name nets] 1]}
+    set side 0.0
+    foreach name $caps {
+        set device [dict get $leaf devices $name]
+        lappend nets {*}[dict get $device nets]
+        set side [expr {max($side, [microns [dict get $device params w]])}]
+    }
     set count [llength [lsort -unique $nets]]
-    return [expr {$rows_top + 1.0 + $count * $channel_pitch + 5.0}]
+    return [expr {$rows_top + 1.0 + $count * $channel_pitch + 3.0 + ($side + 1.2) / 2.0}]
 }
 
 proc check_placed {leaf names} {
@@ -540,6 +586,50 @@ proc trim_dac1 {} {
 }
 
 # ------------------------------------------------------------------------------
+# mdac_switches1   reference, top plate and bootstrapped switches
+# ------------------------------------------------------------------------------
+# Each bootstrap PMOS pair has a well of its own on its boosted node, and each
+# boost cap sits above the gate channel with its top plate dropped beside it.
+
+set switch_nmos {
+    M2 M4 M6 M8 M10 M12 M15 M16 M18 M21 M22 M24 M27 M28 M30
+    M53 M54 M55 M58 M59 M61 M62
+    M63 M64 M65 M68 M69 M71 M72
+    M73 M74 M75 M78 M79 M81 M82
+    M31 M33 M35 M37 M39 M41 M43 M45 M47 M49 M51
+}
+set switch_pmos_vddd {
+    M1 M3 M5 M7 M9 M11 M13 M14 M17 M19 M20 M23 M25 M26 M29
+    M60 M70 M80
+    M32 M34 M40 M42 M46 M48 M52
+}
+set switch_pmos_boost {
+    {M56 M57}
+    {M66 M67}
+    {M76 M77}
+}
+set switch_caps {
+    top_fp  {C9}
+    top_fn  {C11}
+    top_vcm {C13}
+}
+
+proc mdac_switches1 {} {
+    global switch_nmos switch_pmos_vddd switch_pmos_boost switch_caps section_gap
+    set leaf [read_leaf mdac_switches1]
+    set caps [concat {*}[dict values $switch_caps]]
+    check_placed $leaf [concat $switch_nmos $switch_pmos_vddd {*}$switch_pmos_boost $caps]
+
+    new_leaf mdac_switches1
+    set x 1.5
+    foreach row [list $switch_nmos $switch_pmos_vddd {*}$switch_pmos_boost] {
+        set x [expr {[mos_row $leaf $row $x] + $section_gap}]
+    }
+    cap_row $leaf $switch_caps 2.0 [cap_level $leaf $caps]
+    route_channels [dict get $leaf ports]
+}
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -558,7 +648,7 @@ proc stage1 {} {
     magic::load stage1
     box values 0 0 0 0
     set x 0.0
-    foreach {cell name} {cap_array1 xcaps trim_dac1 xtrim} {
+    foreach {cell name} {cap_array1 xcaps trim_dac1 xtrim mdac_switches1 xswitch} {
         place $cell $name $x 0
         select cell $name
         set x [expr {[lindex [box values] 2] + 10.0}]
@@ -577,6 +667,8 @@ if {[catch {
     write_leaf cap_array1
     trim_dac1
     write_leaf trim_dac1
+    mdac_switches1
+    write_leaf mdac_switches1
     stage1
     write_leaf stage1
 } message]} {
