@@ -370,7 +370,7 @@ proc mos_row {leaf names x} {
         place $def $instance $column 0
         foreach {terminal net channel} [list D $drain diffusion S $source diffusion G $gate gate] {
             lassign [dict get $labels $terminal] dx dy
-            stub $channel $net [expr {$column + $dx}] [expr {$dy}] m2
+            stub $channel $net [expr {$column + $dx}] $dy m2
         }
         lassign [dict get $labels size] cell_wide cell_high
         set row_top [expr {max($row_top, $cell_high)}]
@@ -472,7 +472,6 @@ proc route_channels {ports} {
             }
         }
     }
-    return [dict create gate_top [expr {$rows_top + 1.0 + [llength [dict get $tracks gate]] * $channel_pitch}]]
 }
 
 # A row of MIM capacitors centred on y. The caps of one top net are joined

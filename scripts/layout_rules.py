@@ -13,7 +13,8 @@ from pathlib import Path
 try:
     import klayout.db as db
 except ImportError:
-    sys.exit("layout_rules: the klayout module is missing; run with $PYTHON_EXE")
+    print("layout_rules: the klayout module is missing, run with $PYTHON_EXE", file=sys.stderr)
+    sys.exit(2)
 
 # ------------------------------------------------------------------------------
 # Layers (GDS number, datatype)
