@@ -75,7 +75,7 @@ cost: all
 	signoff sim bench/tools.toml cost --corner ss_cold --out $(BUILD)/sim/cost_ss_cold
 
 gains: all
-	signoff sim bench/tools.toml stage_gains --corner tt --out $(BUILD)/sim/stage_gains_tt
+	signoff sim signoff/okapipe.toml stage_gains --corner tt --out $(BUILD)/sim/stage_gains_tt
 
 ramp: all
 	signoff sim bench/tools.toml ramp --corner tt --out $(BUILD)/sim/ramp_tt

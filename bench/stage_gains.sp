@@ -2,11 +2,11 @@ stage_gains: whole ADC on a two-LSB ramp with every stage's output saved
 * ------------------------------------------------------------------------------
 * stage_gains.sp   residue gain and offset of each stage in the whole core
 * ------------------------------------------------------------------------------
-* The ramp segment deck over the whole input range, 33 samples about two LSB
-* apart, with the stage outputs and sub-ADC decisions saved, so that
-* scripts/stage_gains.py can fit each stage's held residue against its input.
-* The trims stay at their reset code, 64: the fit reads the offset, not the
-* calibration.
+* The ramp segment deck over the whole input range, 16 samples about four
+* LSB apart, with the stage outputs and sub-ADC decisions saved, so that
+* scripts/stage_gains.py can fit each stage's held residue against its input
+* and count the forced DONEs. The trims stay at their reset code, 64: the fit
+* reads the offset, not the calibration.
 
 .include $ROOT/bench/adc_fixture.spice
 .model logic d_cosim simulation="ivlng" delay=200p
@@ -22,7 +22,7 @@ stage_gains: whole ADC on a two-LSB ramp with every stage's output saved
 .param rst_time        = 50n
 .param segment_low     = -0.41          $ differential, V
 .param segment_high    = 0.41
-.param samples         = 33
+.param samples         = 16
 .param warm_up         = 2
 .param ramp_start      = {150n + warm_up*period}
 .param ramp_stop       = {ramp_start + samples*period}
@@ -61,6 +61,6 @@ let supply_power = supply_power + @iibias[current]*(v(ibias) - v(vdda))
 set wr_singlescale
 set wr_vecnames
 wrdata stage_gains.dat clk_pad vinp vinn dout5 dout4 dout3 dout2 dout1 dout0 phi1e phi2e done1 done2 done3 d1up d1dn d2up d2dn d3up d3dn f0 f1 f2 f3 f4 f5 f6 supply_power xcore.out1p xcore.out1n xcore.out2p xcore.out2n xcore.out3p xcore.out3n
-rusage totiter cputime
+rusage traniter trantime
 .endc
 .end

@@ -7,7 +7,9 @@
 # stage's held output for stages 2 and 3, which the next stage's top plates
 # lock within two gate delays of that DONE. A line through
 # (input, output + D*VREF) gives the gain and the offset; what is left about
-# that line is the loop's error over the residue.
+# that line is the loop's error over the residue. The spread is the held
+# error against the ideal 2*VIN - D*VREF, as its largest distance from its
+# own mean: what is left after a trim that removes the mean alone.
 
 import argparse
 import sys
@@ -55,13 +57,22 @@ def fit(points):
         raise WaveformError("fewer than three points to fit")
     mean_x = sum(x for x, _ in points) / count
     mean_y = sum(y for _, y in points) / count
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if spread == 0:
+    variance = sum((x - mean_x) ** 2 for x, _ in points)
+    if variance == 0:
         raise WaveformError("every input is the same")
-    gain = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    gain = sum((x - mean_x) * (y - mean_y) for x, y in points) / variance
     offset = mean_y - gain * mean_x
     left = max(abs(y - offset - gain * x) for x, y in points)
     return gain, offset, left
+
+
+def spread(points):
+    """Largest distance of the held error y - 2x from its mean."""
+    if not points:
+        raise WaveformError("no point to judge")
+    errors = [y - 2 * x for x, y in points]
+    mean = sum(errors) / len(errors)
+    return max(abs(error - mean) for error in errors)
 
 
 def main(arguments=None):
@@ -74,6 +85,7 @@ def main(arguments=None):
         times = table["time"]
         vin = differential(table, "vin")
         held = {stage: held_outputs(table, stage, options.start) for stage in (1, 2, 3)}
+        total = 0
         for stage in (1, 2, 3):
             points, rows = [], []
             for row in held[stage]:
@@ -91,9 +103,13 @@ def main(arguments=None):
             gain, offset, left = fit(points)
             print(f"stage{stage}_gain_error_pct = {(gain / 2 - 1) * 100:.2f}")
             print(f"stage{stage}_offset_mv = {offset * 1e3:.1f}")
+            forced = sum(row["forced"] for row in rows)
+            total += forced
             print(f"stage{stage}_line_mv = {left * 1e3:.1f}")
-            print(f"stage{stage}_forced_dones = {sum(row['forced'] for row in rows)}")
+            print(f"stage{stage}_spread_mv = {spread(points) * 1e3:.2f}")
+            print(f"stage{stage}_forced_dones = {forced}")
             print(f"stage{stage}_least_margin_ns = {min(row['margin'] for row in rows) * 1e9:.2f}")
+        print(f"forced_dones = {total}")
     except WaveformError as error:
         print(f"stage_gains: {error}", file=sys.stderr)
         return 1
