@@ -236,6 +236,43 @@ ss_cold as its best figure; a faster detector needs a different topology
 (a latch-assisted or continuous-time two-stage comparator with active
 loads), not more current in this one.
 
+Later attempts at ss_cold (`signoff sim ... zcd_headroom --corner ss_cold`,
+runs from 22:51 to 23:11 UTC) looked for the topology. Scratch decks of the
+committed cell at the first CM point show two limits. The second-stage tail
+MT2 is in triode at ss_cold, with ts2 at 47 mV against a Vdsat of 109 mV, so
+it carries 164 uA instead of the 240 uA it carries at tt (ts2 there is 5 mV
+above Vdsat). And at 1.08 V and -40 C both devices of an inverter are near
+subthreshold at its threshold, so the inverter that drives TRIP switches
+fast only once o2 is close to a rail. The following table gives the
+variants at ss_cold against the committed cell.
+
+| Variant | Dynamic delay | Trip delay | Coarse delay | Offset | Tail margin |
+|---|---|---|---|---|---|
+| Committed cell | 0.532 ns | 0.225 ns | 0.360 ns | +16.5 mV | 55.8 mV |
+| Diode PMOS loads, push-pull mirrors, self-biased inverter | 0.921 ns | 1.032 ns | 0.557 ns | -6.0 mV | 31.0 mV |
+| Second rppd-loaded pair before the mirror stage | 0.449 ns | 0.376 ns | 0.338 ns | +3.7 mV | 55.8 mV |
+| Input pair cascoded from VDDA | 0.530 ns | 0.222 ns | 0.362 ns | +16.6 mV | 32.7 mV |
+| Second rppd pair, replica inverter clamping o2 | 0.448 ns | 0.371 ns | 0.325 ns | +3.9 mV | 55.7 mV |
+| Second rppd pair, mirror stage into one inverter | 0.358 ns | 0.431 ns | 0.229 ns | -3.6 mV | 55.7 mV |
+| Second rppd pair, push-pull mirror stage, one inverter | 0.410 ns | 0.325 ns | 0.303 ns | +4.2 mV | 55.7 mV |
+| Three rppd pairs, mirror stage into one inverter | 0.341 ns | 0.385 ns | 0.237 ns | -2.2 mV | 55.7 mV |
+| Same, NMOS-heavy output inverter | 0.353 ns | 0.382 ns | 0.297 ns | -1.5 mV | 55.7 mV |
+| Committed cell, M3 to M6 at 8u so that MT2 saturates | 0.562 ns | 0.425 ns | 0.329 ns | +6.8 mV | 55.8 mV |
+
+Extra gain stages remove most of the built-in offset, but each rppd stage
+adds 30 to 80 ps of lag at ss_cold, and the mirror stage still needs 0.1 to
+0.15 ns to pull o2 from a rail to where the TRIP inverter conducts. Driving
+TRIP from o2 through one inverter shortens the coarse delay to 0.23 ns, but
+the fine direction then rises through the PMOS mirror and stays slow. That
+variant gave 0.281 and 0.249 ns of dynamic delay at tt and ff_hot (23:01
+and 23:02 UTC), with trip delays of 0.369 and 0.301 ns. In `stage_timing`
+(23:02 UTC) its held errors grew to -108, -146 and -173 mV at ss_cold,
+against -95, -128 and -154 mV for the committed cell (22:51 UTC), because
+the fine trip comes later. No variant met 0.25 ns with `zcd_trip_delay`
+kept, so the committed cell stands. The figures point to stages whose
+outputs stay where the next device conducts, rather than a rail-to-rail
+node ahead of an inverter.
+
 ## 23 Missing codes from low residue gain in every stage
 
 With the loops of section 21, `calramp` at tt (`signoff sim`, segments ending
