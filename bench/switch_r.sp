@@ -1,4 +1,4 @@
-* switch_r: feedback and VCM switch resistance at mid-rail and over the residue swing
+* switch_r: feedback and VCM switch resistance and boost device stress
 * ------------------------------------------------------------------------------
 * switch_r.sp   Cf-to-OUT and Cs-to-VCM switch resistance
 * ------------------------------------------------------------------------------
@@ -10,6 +10,15 @@
 .save v(vcm) v(cfp1) v(cfn1) v(outp1) v(outn1) v(csp1) v(csn1)
 +     v(cfp2) v(cfn2) v(outp2) v(outn2) v(csp2) v(csn2)
 +     i(vmfp1) i(vmfn1) i(vmsp1) i(vmsn1) i(vmfp2) i(vmfn2) i(vmsp2) i(vmsn2)
++     v(vddd)
++     v(xsw1.boot_fp) v(xsw1.top_fp) v(xsw1.bottom_fp) v(xsw1.ctl_fp) v(xsw1.pull_fp)
++     v(xsw1.boot_fn) v(xsw1.top_fn) v(xsw1.bottom_fn) v(xsw1.ctl_fn) v(xsw1.pull_fn)
++     v(xsw1.boot_vcm) v(xsw1.top_vcm) v(xsw1.bottom_vcm) v(xsw1.ctl_vcm) v(xsw1.pull_vcm)
++     v(xsw1.amp_t) v(xsw1.mid_t) v(xsw1.hold_amp) v(xsw1.hold_mid) v(xsw1.lift_amp) v(xsw1.lift_mid)
++     v(xsw2.boot_fp) v(xsw2.top_fp) v(xsw2.bottom_fp) v(xsw2.ctl_fp) v(xsw2.pull_fp)
++     v(xsw2.boot_fn) v(xsw2.top_fn) v(xsw2.bottom_fn) v(xsw2.ctl_fn) v(xsw2.pull_fn)
++     v(xsw2.boot_vcm) v(xsw2.top_vcm) v(xsw2.bottom_vcm) v(xsw2.ctl_vcm) v(xsw2.pull_vcm)
++     v(xsw2.amp_t) v(xsw2.mid_t) v(xsw2.hold_amp) v(xsw2.hold_mid) v(xsw2.lift_amp) v(xsw2.lift_mid)
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -153,6 +162,74 @@ echo "rf23_ohm = $&rf23"
 echo "rvcm23_ohm = $&rvcm23"
 echo "rf_swing_ohm = $&rswing"
 echo "rf_spread_ohm = $&rspread"
+
+* largest gate-source, gate-drain or drain-source voltage of any boost device,
+* main switch, hold or lift device of the six boosted gates
+let stress = 0
+foreach k 1 2
+  let boot = v(xsw{$k}.boot_fp)
+  let top  = v(xsw{$k}.top_fp)
+  let bot  = v(xsw{$k}.bottom_fp)
+  let ctl  = v(xsw{$k}.ctl_fp)
+  let pull = v(xsw{$k}.pull_fp)
+  let gate = v(xsw{$k}.amp_t)
+  let hold = v(xsw{$k}.hold_amp)
+  let lift = v(xsw{$k}.lift_amp)
+  let node = v(outp{$k})
+  let swa  = v(cfp{$k})
+  let swb  = v(cfp{$k})
+  compose pairs values {vecmax(abs(boot - top))} {vecmax(abs(v(vddd) - top))} {vecmax(abs(ctl - top))}
++ {vecmax(abs(boot - bot))} {vecmax(abs(boot - ctl))} {vecmax(abs(gate - bot))} {vecmax(abs(gate - ctl))}
++ {vecmax(abs(v(vddd) - ctl))} {vecmax(abs(v(vddd) - boot))} {vecmax(abs(boot - pull))} {vecmax(abs(boot - node))}
++ {vecmax(abs(boot - swa))} {vecmax(abs(boot - swb))} {vecmax(abs(hold - bot))} {vecmax(abs(lift - bot))}
++ {vecmax(abs(lift - node))}
+  if vecmax(pairs) > stress
+    let stress = vecmax(pairs)
+  end
+end
+foreach k 1 2
+  let boot = v(xsw{$k}.boot_fn)
+  let top  = v(xsw{$k}.top_fn)
+  let bot  = v(xsw{$k}.bottom_fn)
+  let ctl  = v(xsw{$k}.ctl_fn)
+  let pull = v(xsw{$k}.pull_fn)
+  let gate = v(xsw{$k}.amp_t)
+  let hold = v(xsw{$k}.hold_amp)
+  let lift = v(xsw{$k}.lift_amp)
+  let node = v(outn{$k})
+  let swa  = v(cfn{$k})
+  let swb  = v(cfn{$k})
+  compose pairs values {vecmax(abs(boot - top))} {vecmax(abs(v(vddd) - top))} {vecmax(abs(ctl - top))}
++ {vecmax(abs(boot - bot))} {vecmax(abs(boot - ctl))} {vecmax(abs(gate - bot))} {vecmax(abs(gate - ctl))}
++ {vecmax(abs(v(vddd) - ctl))} {vecmax(abs(v(vddd) - boot))} {vecmax(abs(boot - pull))} {vecmax(abs(boot - node))}
++ {vecmax(abs(boot - swa))} {vecmax(abs(boot - swb))} {vecmax(abs(hold - bot))} {vecmax(abs(lift - bot))}
++ {vecmax(abs(lift - node))}
+  if vecmax(pairs) > stress
+    let stress = vecmax(pairs)
+  end
+end
+foreach k 1 2
+  let boot = v(xsw{$k}.boot_vcm)
+  let top  = v(xsw{$k}.top_vcm)
+  let bot  = v(xsw{$k}.bottom_vcm)
+  let ctl  = v(xsw{$k}.ctl_vcm)
+  let pull = v(xsw{$k}.pull_vcm)
+  let gate = v(xsw{$k}.mid_t)
+  let hold = v(xsw{$k}.hold_mid)
+  let lift = v(xsw{$k}.lift_mid)
+  let node = v(vcm)
+  let swa  = v(csp{$k})
+  let swb  = v(csn{$k})
+  compose pairs values {vecmax(abs(boot - top))} {vecmax(abs(v(vddd) - top))} {vecmax(abs(ctl - top))}
++ {vecmax(abs(boot - bot))} {vecmax(abs(boot - ctl))} {vecmax(abs(gate - bot))} {vecmax(abs(gate - ctl))}
++ {vecmax(abs(v(vddd) - ctl))} {vecmax(abs(v(vddd) - boot))} {vecmax(abs(boot - pull))} {vecmax(abs(boot - node))}
++ {vecmax(abs(boot - swa))} {vecmax(abs(boot - swb))} {vecmax(abs(hold - bot))} {vecmax(abs(lift - bot))}
++ {vecmax(abs(lift - node))}
+  if vecmax(pairs) > stress
+    let stress = vecmax(pairs)
+  end
+end
+echo "boost_stress_v = $&stress"
 .endc
 
 .end

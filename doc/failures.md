@@ -451,3 +451,57 @@ A forced DONE during a trial can turn the sign that the search reads, and an
 eight-step error matches one bit of weight 8. The cause is not confirmed and
 no fix is built. The pending row of the second review, case 2, carries the
 figure, and its calibrate check would fail on it.
+
+## 27 Boost devices above the supply at turn-on
+
+The review of the first landing (R14) found up to 1.23 VDDD across the boost
+devices. A scratch copy of `switch_r` that wrote every node of both switch
+cells at ff_hot (`signoff sim`, 23:02 UTC) found the largest gate-source,
+gate-drain or drain-source voltage of those devices at 1.56 V, on the
+capacitor-charging and gate-joining PMOS of the VCM boost and 1.53 V on
+those of the feedback boosts. At each turn-on the lift NMOS, gated by the
+phase, raised the capacitor bottom while the gate node was still grounded,
+so the capacitor top rose past the gate until the joining PMOS turned on.
+Three attempts followed, each on the same scratch bench at ff_hot.
+
+| Attempt | Largest voltage | Run |
+|---|---|---|
+| Committed cells | 1.56 V | 23:02 UTC |
+| Lift NMOS removed | 1.81 V, the floating bottom fell to -0.49 V | 23:03 UTC |
+| Lift and hold gates moved two gate delays later by a NAND of the phase and its delayed copy | 1.55 V, the bottom fell to -0.27 V as the gate joined the top | 23:11 UTC |
+| Same, hold NMOS at 8u and a stronger NAND | 1.39 V | 23:12 UTC |
+| Same, hold NMOS at 16u | 1.39 V | 23:17 UTC |
+
+The third attempt is built in `mdac_switches1` and `mdac_switches23`. What
+remains is the joined gate above the bottom plate by 0.07 V more than
+VDDD, on the ctl NMOS and the boot cascode, which a wider hold device no
+longer changes. `switch_r` now prints `boost_stress_v` over every boost
+device, boosted switch, hold and lift device, and the row `boost_stress`
+holds it to 1.32 V at ff_hot. The switch resistance at ss_cold moved from
+57.5 to 53.9 ohm (feedback) and 51.2 to 49.5 ohm (VCM) (`switch_r`, 23:16
+and 23:15 UTC).
+
+## 28 Direct coarse stop from the detector
+
+The coarse overshoot sets the fine phase, and at ss_cold the coarse source
+stops about 0.2 ns after TRIP, through ramp_control's COARSE and two
+inverters in ramp_source. A trial gave the detector a second output, TRIPB
+(the first output inverter), and let TRIPB lift the coarse PMOS gate and
+TRIP pull the coarse NMOS gate down inside ramp_source (3u PMOS and 2u
+NMOS, each sized past the inverter it overrides). `stage_gains` with trims
+at 64 (`signoff sim`, 23:27 UTC) gave the following, against the committed
+cells (23:06 UTC).
+
+| Figure | Committed, ss_cold | Trial, ss_cold | Committed, tt | Trial, tt |
+|---|---|---|---|---|
+| Forced DONEs, stages 1, 2, 3 | 11, 13, 5 | 1, 15, 2 | 0, 0, 0 | 0, 0, 0 |
+| Stage 1 spread | 13.4 mV | 11.4 mV | 5.6 mV | 6.0 mV |
+| Stage 1 offset | -47.9 mV | -58.0 mV | -21.6 mV | -28.9 mV |
+| Least margin of stage 2 | -0.10 ns | -0.10 ns | 0.39 ns | 0.29 ns |
+
+The extra gate load on TRIP and TRIPB slowed the detector itself:
+`zcd_headroom` at ss_cold read a trip delay of 0.265 ns against the row's
+0.25 ns (0.225 ns before) and 0.258 ns with the first output inverter at
+3u/1.5u (23:29 UTC). The trial was dropped, since it turns a met row into a
+miss and leaves stage 2 worse. A direct stop needs a buffer of its own that
+does not load the detector's output stages.
