@@ -54,8 +54,11 @@ $(RTL_OUT)/adc_logic.vvp: $(RTL)
 layout: $(LAYOUT)/stage1.gds
 	$(PYTHON_EXE) scripts/layout_rules.py $(LAYOUT)/stage1.gds
 
-$(LAYOUT)/stage1.gds: layout/stage1.tcl $(NETLIST)/cap_array1.spice $(NETLIST)/trim_dac1.spice \
-                     $(NETLIST)/mdac_switches1.spice
+STAGE1_LEAVES := cap_array1 trim_dac1 mdac_switches1 input_switch ramp_source ramp_control \
+                 strongarm_p decision zcd
+
+$(LAYOUT)/stage1.gds: layout/stage1.tcl spice/mdac_stage1.spice \
+                     $(patsubst %,$(NETLIST)/%.spice,$(STAGE1_LEAVES))
 	@mkdir -p $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl < /dev/null > $(LAYOUT)/stage1.log 2>&1 \
 	  || { tail -20 $(LAYOUT)/stage1.log; exit 1; }

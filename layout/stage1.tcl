@@ -18,6 +18,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc pin {name layer x1 y1 x2 y2} {
+    global leaf_cell leaf_pins
+    dict set leaf_pins $leaf_cell $name [list $layer $x1 $y1 $x2 $y2]
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     select area label
@@ -47,6 +49,7 @@ proc unit_cell {device args} {
     return $def
 }
 set unit_cells [dict create]
+set leaf_pins  [dict create]
 
 # Port labels of a cell, from the lower left of its bounding box
 proc cell_labels {def names} {
@@ -195,8 +198,7 @@ proc cap_array1 {} {
     set side [microns [lindex $sides 0]]
     set unit [unit_cell cap_cmim w $side l $side]
 
-    magic::load cap_array1
-    box values 0 0 0 0
+    new_leaf cap_array1
 
     # units
     for {set row 0} {$row < $height} {incr row} {
@@ -218,22 +220,27 @@ proc cap_array1 {} {
         dict lappend top_rows [dict get $cap_top [lindex $rows $row 1]] $y
     }
 
-    # VX straps on TopMetal2
+    # VX straps on TopMetal2, each dropped to a Metal3 pin above the array
     set array_top [expr {($height - 1) * $cap_pitch + $cap_plate}]
-    set strap_end [expr {$array_top + 4.0}]
     set strap_column [dict create VXP 2 VXN [expr {$width - 3}]]
+    set drop_level   [dict create VXP 3.0 VXN 7.0]
     foreach net {VXP VXN} {
         set centre [expr {[dict get $strap_column $net] * $cap_pitch + $cap_plate / 2.0}]
         set left   [expr {$centre - $strap_wide / 2.0}]
         set right  [expr {$centre + $strap_wide / 2.0}]
         set low    [expr {[tcl::mathfunc::min {*}[dict get $top_rows $net]] + $strip_low}]
-        rect metal7 $left $low $right $strap_end
+        set drop   [expr {$array_top + [dict get $drop_level $net]}]
+        rect metal7 $left $low $right [expr {$drop + 1.2}]
         foreach y [dict get $top_rows $net] {
             set middle [expr {$y + ($strip_low + $strip_high) / 2.0}]
             rect via6 [expr {$centre - 0.95}] [expr {$middle - 0.95}] \
                 [expr {$centre + 0.95}] [expr {$middle + 0.95}]
         }
-        pin $net metal7 $left [expr {$strap_end - $strap_wide}] $right $strap_end
+        foreach {layer half} {via6 0.95 metal6 1.5 via5 0.31 metal5 0.6 via4 0.3 metal4 0.5 via3 0.25 metal3 0.4} {
+            rect $layer [expr {$centre - $half}] [expr {$drop - $half}] [expr {$centre + $half}] [expr {$drop + $half}]
+        }
+        rect metal3 0 [expr {$drop - $bus_wide / 2.0}] $centre [expr {$drop + $bus_wide / 2.0}]
+        pin $net metal3 0 [expr {$drop - $bus_wide / 2.0}] 1.0 [expr {$drop + $bus_wide / 2.0}]
     }
 
     # bottom plate taps and tracks
@@ -298,137 +305,258 @@ proc cap_array1 {} {
 # Transistor rows and their routing channels
 # ------------------------------------------------------------------------------
 # Every device stands with its gate contact up. Gates rise on Metal2 to the
-# gate channel above the rows, sources and drains drop on Metal2 to the
-# diffusion channel below, and each net has one Metal3 track in each channel
-# that it needs. A net in both channels is joined by a Metal4 riser at the
-# right-hand end. A row sits on its own tap strip.
+# gate channel above their tier, sources and drains drop on Metal2 to the
+# diffusion channel below it, and each net has one Metal3 track in each
+# channel that it needs. A net in more than one channel is joined by a Metal4
+# riser at the right-hand end. A row sits on its own tap strip, and a leaf
+# folds its rows into tiers stacked one above the other.
 
 set device_pitch  1.60
 set section_gap   3.00
 set channel_wide  0.30
 set channel_pitch 0.60
+set tier_gap      1.20
+set finger_limit  8.00
 
 proc new_leaf {cell} {
-    global leaf_cell stubs rows_top rows_right pinned
+    global leaf_cell stubs rows_right tier tier_base tier_top
     set leaf_cell  $cell
     set stubs      {}
-    set pinned     {}
-    set rows_top   0.0
     set rows_right 0.0
+    set tier       0
+    set tier_base  [dict create 0 0.0]
+    set tier_top   [dict create 0 0.0]
     magic::load $cell
     box values 0 0 0 0
 }
 
 proc stub {channel net x y layer} {
+    global stubs tier
+    lappend stubs [list $channel:$tier $net $x $y $layer]
+}
+
+# Nets of one channel kind among the stubs of a tier
+proc channel_nets {kind level} {
     global stubs
-    lappend stubs [list $channel $net $x $y $layer]
+    set nets {}
+    foreach entry $stubs {
+        if {[lindex $entry 0] eq "$kind:$level" && [lindex $entry 1] ni $nets} {
+            lappend nets [lindex $entry 1]
+        }
+    }
+    return $nets
+}
+
+# Start a tier above the gate channel of the last one, leaving room for the
+# diffusion channel that the rows of the new tier will need.
+proc new_tier {leaf rows} {
+    global tier tier_base tier_top channel_pitch tier_gap
+    set devices [dict get $leaf devices]
+    set nets {}
+    foreach row $rows {
+        foreach entry $row {
+            set name [lindex [split $entry :] end]
+            lassign [dict get $devices $name nets] drain gate source bulk
+            foreach net [list $drain $source $bulk] {
+                if {$net ni $nets} {lappend nets $net}
+            }
+        }
+    }
+    set gates [llength [channel_nets gate $tier]]
+    set gate_top [expr {[dict get $tier_base $tier] + [dict get $tier_top $tier] + 1.0 \
+        + max($gates - 1, 0) * $channel_pitch}]
+    incr tier
+    dict set tier_base $tier [expr {$gate_top + $tier_gap + 2.2 + ([llength $nets] - 1) * $channel_pitch}]
+    dict set tier_top $tier 0.0
+}
+
+# Fingers of a row in the order drawn. A device named once is drawn finger
+# after finger; one named ng times is drawn a finger at each mention, for
+# interdigitated and common-centroid rows. D:NAME is a dummy of NAME's finger
+# with every terminal on the bulk.
+proc row_fingers {leaf names} {
+    set devices [dict get $leaf devices]
+    set fingers {}
+    set drawn [dict create]
+    set dummies 0
+    foreach entry $names {
+        set name [lindex [split $entry :] end]
+        set count [dict get $devices $name params ng]
+        set mentions [llength [lsearch -all -exact $names $name]]
+        if {[string match D:* $entry]} {
+            incr dummies
+            lappend fingers [list $name dummy_$dummies 1]
+        } elseif {$mentions == 1 && $count > 1} {
+            for {set finger 1} {$finger <= $count} {incr finger} {
+                lappend fingers [list $name ${name}_$finger 0]
+            }
+        } elseif {$mentions == $count || $mentions == 1} {
+            dict incr drawn $name
+            set suffix [expr {$count == 1 ? "" : "_[dict get $drawn $name]"}]
+            lappend fingers [list $name $name$suffix 0]
+        } else {
+            error "$name: named $mentions times, has $count fingers"
+        }
+    }
+    return $fingers
+}
+
+# Refuse a row whose listed devices do not share its centre
+proc check_interleave {leaf names matched} {
+    set fingers [row_fingers $leaf $names]
+    set centre [expr {([llength $fingers] - 1) / 2.0}]
+    foreach name $matched {
+        set sum 0.0
+        set count 0
+        for {set index 0} {$index < [llength $fingers]} {incr index} {
+            lassign [lindex $fingers $index] device instance dummy
+            if {$device eq $name && !$dummy} {
+                set sum [expr {$sum + $index}]
+                incr count
+            }
+        }
+        if {$count == 0 || abs($sum / $count - $centre) > 1e-9} {
+            error "row: $name is not centred on the row"
+        }
+    }
 }
 
 # A row of one device kind from column x, on a tap strip of its bulk net.
 # Each finger of a device is placed as a device of its own, and LVS merges
 # them back.
 proc mos_row {leaf names x} {
-    global leaf_cell device_pitch rows_top rows_right
+    global leaf_cell device_pitch rows_right tier tier_base tier_top finger_limit
     set devices [dict get $leaf devices]
+    set base [dict get $tier_base $tier]
 
     set placed {}
     set bulks {}
-    foreach name $names {
+    foreach finger [row_fingers $leaf $names] {
+        lassign $finger name instance dummy
         set device [dict get $devices $name]
         set params [dict get $device params]
         if {[dict get $params m] != 1} {error "$name: m other than 1"}
-        set fingers [dict get $params ng]
-        set width  [expr {[microns [dict get $params w]] / $fingers}]
+        set width  [expr {[microns [dict get $params w]] / [dict get $params ng]}]
         set length [microns [dict get $params l]]
         set model [dict get $device model]
+
+        # A finger taller than the latch-up reach of its tap strip is drawn
+        # as parts in parallel, which LVS merges.
+        set parts [expr {int(ceil($width / $finger_limit - 1e-9))}]
+        set width [expr {round($width / $parts * 100) / 100.0}]
         set options [list w $width l $length nf 1 topc 1 botc 0]
         # Under 0.58 um the generator's source and drain vias run up to the
         # gate via, so they are cut to half their length at the bottom.
         if {$width < 0.58} {lappend options viasrc -50 viadrn -50}
         set def [unit_cell $model {*}$options]
         set labels [cell_labels $def {D S G}]
-        if {$fingers == 1} {
-            lappend placed [list $name $name $def $labels]
-        } else {
-            for {set finger 1} {$finger <= $fingers} {incr finger} {
-                lappend placed [list $name ${name}_$finger $def $labels]
-            }
+        set nets [lrange [dict get $device nets] 0 3]
+        if {$dummy} {set nets [lrepeat 4 [lindex $nets 3]]}
+        for {set part 1} {$part <= $parts} {incr part} {
+            set name [expr {$parts == 1 ? $instance : "${instance}_$part"}]
+            lappend placed [list $name $def $labels $nets [expr {$width < 0.4}]]
         }
-        lappend bulks [lindex [dict get $device nets] 3]
+        lappend bulks [lindex $nets 3]
     }
     if {[llength [lsort -unique $bulks]] != 1} {error "row $names: more than one bulk net"}
     set bulk [lindex $bulks 0]
-    set pmos [string match *pmos [dict get $devices [lindex $names 0] model]]
+    set pmos [string match *pmos [dict get $devices [lindex [split [lindex $names 0] :] end] model]]
 
     magic::load $leaf_cell
     set left $x
     set row_top 0.0
     set column [expr {$x + 0.6}]
     foreach entry $placed {
-        lassign $entry name instance def labels
-        lassign [dict get $devices $name nets] drain gate source
-        place $def $instance $column 0
+        lassign $entry instance def labels nets narrow
+        lassign $nets drain gate source
+        place $def $instance $column $base
         foreach {terminal net channel} [list D $drain diffusion S $source diffusion G $gate gate] {
             lassign [dict get $labels $terminal] dx dy
-            stub $channel $net [expr {$column + $dx}] $dy m2
+            stub $channel $net [expr {$column + $dx}] [expr {$base + $dy}] m2
+            # Below 0.4 um the generator leaves the contact's Metal1 under
+            # the minimum area, and at 0.15 um apart from its via, so a
+            # strip joins the two down to the cell's foot.
+            if {$narrow && $terminal ne "G"} {
+                rect metal1 [expr {$column + $dx - 0.15}] $base [expr {$column + $dx + 0.15}] [expr {$base + $dy}]
+            }
         }
         lassign [dict get $labels size] cell_wide cell_high
         set row_top [expr {max($row_top, $cell_high)}]
         set column [expr {$column + max($device_pitch, $cell_wide + 0.4)}]
     }
     set right [expr {$column - $device_pitch + 1.6}]
-    set rows_top [expr {max($rows_top, $row_top)}]
+    dict set tier_top $tier [expr {max([dict get $tier_top $tier], $row_top)}]
 
     # tap strip and rail
     if {$pmos} {
-        rect nwell [expr {$left - 0.3}] -1.6 [expr {$right + 0.3}] $row_top
+        rect nwell [expr {$left - 0.3}] [expr {$base - 1.6}] [expr {$right + 0.3}] [expr {$base + $row_top}]
         set diffusion nsd
         set contact nsc
     } else {
         set diffusion psd
         set contact psc
     }
-    rect $diffusion $left -1.25 $right -0.55
-    rect metal1 $left -1.1 $right -0.7
-    rect $contact [expr {$left + 0.6}] -1.07 [expr {$right - 0.1}] -0.73
-    rect via1 [expr {$left + 0.1}] -1.05 [expr {$left + 0.4}] -0.75
-    stub diffusion $bulk [expr {$left + 0.25}] -0.9 m2
+    rect $diffusion $left [expr {$base - 1.25}] $right [expr {$base - 0.55}]
+    rect metal1 $left [expr {$base - 1.1}] $right [expr {$base - 0.7}]
+    rect $contact [expr {$left + 0.6}] [expr {$base - 1.07}] [expr {$right - 0.1}] [expr {$base - 0.73}]
+    rect via1 [expr {$left + 0.1}] [expr {$base - 1.05}] [expr {$left + 0.4}] [expr {$base - 0.75}]
+    stub diffusion $bulk [expr {$left + 0.25}] [expr {$base - 0.9}] m2
 
     set rows_right [expr {max($rows_right, $right)}]
     return $right
 }
 
+# Rows of a leaf, tier by tier, each tier's rows from the left edge
+proc draw_tiers {leaf tiers} {
+    global section_gap
+    set first 1
+    foreach rows $tiers {
+        if {!$first} {new_tier $leaf $rows}
+        set first 0
+        set x 1.5
+        foreach row $rows {
+            set x [expr {[mos_row $leaf $row $x] + $section_gap}]
+        }
+    }
+}
+
 # Tracks, stubs and risers for every stub recorded since new_leaf
 proc route_channels {ports} {
-    global stubs rows_top rows_right channel_wide channel_pitch pinned
-    set ports [lmap port $ports {if {$port in $pinned} continue; set port}]
+    global stubs rows_right channel_wide channel_pitch tier_base tier_top
     set half [expr {$channel_wide / 2.0}]
 
     # one track a net in each channel, in order of first use
-    set tracks [dict create gate {} diffusion {}]
+    set tracks [dict create]
     set reach  [dict create]
     foreach entry $stubs {
         lassign $entry channel net x
-        if {[lsearch [dict get $tracks $channel] $net] < 0} {dict lappend tracks $channel $net}
+        if {![dict exists $tracks $channel] || $net ni [dict get $tracks $channel]} {
+            dict lappend tracks $channel $net
+        }
         set key [list $channel $net]
         if {![dict exists $reach $key] || [dict get $reach $key] < $x} {dict set reach $key $x}
     }
+    set used [concat {*}[dict values $tracks]]
     foreach port $ports {
-        if {$port ni [dict get $tracks gate] && $port ni [dict get $tracks diffusion]} {
-            dict lappend tracks diffusion $port
-            dict set reach [list diffusion $port] 1.0
+        if {$port ni $used} {
+            dict lappend tracks diffusion:0 $port
+            dict set reach [list diffusion:0 $port] 1.0
         }
     }
     set level [dict create]
-    set index 0
-    foreach net [dict get $tracks diffusion] {
-        dict set level diffusion $net [expr {-2.2 - $index * $channel_pitch}]
-        incr index
-    }
-    set index 0
-    foreach net [dict get $tracks gate] {
-        dict set level gate $net [expr {$rows_top + 1.0 + $index * $channel_pitch}]
-        incr index
+    dict for {channel nets} $tracks {
+        lassign [split $channel :] kind index
+        set base [dict get $tier_base $index]
+        set order 0
+        foreach net $nets {
+            if {$kind eq "diffusion"} {
+                set y [expr {$base - 2.2 - $order * $channel_pitch}]
+            } else {
+                set y [expr {$base + [dict get $tier_top $index] + 1.0 + $order * $channel_pitch}]
+            }
+            dict set level $channel $net $y
+            incr order
+        }
     }
 
     # stubs
@@ -445,18 +573,23 @@ proc route_channels {ports} {
         }
     }
 
-    # risers for nets in both channels
+    # risers for nets in more than one channel
+    set levels [dict create]
+    dict for {channel nets} $level {
+        dict for {net y} $nets {dict lappend levels $net [list $channel $y]}
+    }
     set riser [expr {$rows_right + 1.0}]
-    foreach net [dict get $tracks diffusion] {
-        if {$net ni [dict get $tracks gate]} continue
-        set low  [dict get $level diffusion $net]
-        set high [dict get $level gate $net]
+    dict for {net places} $levels {
+        if {[llength $places] < 2} continue
+        set heights [lmap place $places {lindex $place 1}]
+        set low  [tcl::mathfunc::min {*}$heights]
+        set high [tcl::mathfunc::max {*}$heights]
         rect metal4 [expr {$riser - $half}] [expr {$low - $half}] [expr {$riser + $half}] [expr {$high + $half}]
-        foreach y [list $low $high] {
+        foreach place $places {
+            set y [lindex $place 1]
             rect via3 [expr {$riser - $half}] [expr {$y - $half}] [expr {$riser + $half}] [expr {$y + $half}]
+            dict set reach [list [lindex $place 0] $net] $riser
         }
-        dict set reach [list diffusion $net] $riser
-        dict set reach [list gate $net] $riser
         set riser [expr {$riser + 0.8}]
     }
 
@@ -475,12 +608,11 @@ proc route_channels {ports} {
 }
 
 # A row of MIM capacitors centred on y. The caps of one top net are joined
-# by a TopMetal1 strip, which is a pin where the net is a port and otherwise
-# drops through a Metal5 island to the gate channel.
+# by a TopMetal1 strip, which drops through a Metal5 island beside the group
+# to the gate channel, so that every port of a leaf is on Metal3.
 proc cap_row {leaf groups x y} {
-    global leaf_cell pinned
+    global leaf_cell
     set devices [dict get $leaf devices]
-    set ports [dict get $leaf ports]
     set column $x
     foreach {top names} $groups {
         set group_left $column
@@ -508,29 +640,21 @@ proc cap_row {leaf groups x y} {
         set strip_left  [expr {$group_left + 0.6}]
         set strip_right [expr {$column - 1.6}]
         rect metal6 $strip_left [expr {$y - 0.82}] $strip_right [expr {$y + 0.82}]
-        if {$top in $ports} {
-            pin $top metal6 $strip_left [expr {$y - 0.82}] [expr {$strip_left + 1.64}] [expr {$y + 0.82}]
-            lappend pinned $top
-        } else {
-            set tap [expr {$mim_right + 2.15}]
-            rect metal6 [expr {$mim_right - 0.5}] [expr {$y - 0.82}] [expr {$mim_right + 3.0}] [expr {$y + 0.82}]
-            rect metal5 [expr {$mim_right + 1.3}] [expr {$y - 2.2}] [expr {$mim_right + 3.0}] [expr {$y + 0.82}]
-            rect via5 [expr {$tap - 0.31}] [expr {$y - 0.31}] [expr {$tap + 0.31}] [expr {$y + 0.31}]
-            rect via4 [expr {$tap - 0.30}] [expr {$y - 2.0}] [expr {$tap + 0.30}] [expr {$y - 1.4}]
-            stub gate $top $tap [expr {$y - 1.4}] m4
-            set column [expr {$column + 3.0}]
-        }
-        set column [expr {$column + 2.5}]
+
+        set tap [expr {$mim_right + 2.15}]
+        rect metal6 [expr {$mim_right - 0.5}] [expr {$y - 0.82}] [expr {$mim_right + 3.0}] [expr {$y + 0.82}]
+        rect metal5 [expr {$mim_right + 1.3}] [expr {$y - 2.2}] [expr {$mim_right + 3.0}] [expr {$y + 0.82}]
+        rect via5 [expr {$tap - 0.31}] [expr {$y - 0.31}] [expr {$tap + 0.31}] [expr {$y + 0.31}]
+        rect via4 [expr {$tap - 0.30}] [expr {$y - 2.0}] [expr {$tap + 0.30}] [expr {$y - 1.4}]
+        stub gate $top $tap [expr {$y - 1.4}] m4
+        set column [expr {$column + 5.5}]
     }
 }
 
 # Centre line of a cap row clear of the gate channel below it
 proc cap_level {leaf caps} {
-    global stubs rows_top channel_pitch
-    set nets {}
-    foreach entry $stubs {
-        if {[lindex $entry 0] eq "gate"} {lappend nets [lindex $entry 1]}
-    }
+    global tier tier_base tier_top channel_pitch
+    set nets [channel_nets gate $tier]
     set side 0.0
     foreach name $caps {
         set device [dict get $leaf devices $name]
@@ -538,14 +662,17 @@ proc cap_level {leaf caps} {
         set side [expr {max($side, [microns [dict get $device params w]])}]
     }
     set count [llength [lsort -unique $nets]]
-    return [expr {$rows_top + 1.0 + $count * $channel_pitch + 3.0 + ($side + 1.2) / 2.0}]
+    return [expr {[dict get $tier_base $tier] + [dict get $tier_top $tier] + 1.0 \
+        + $count * $channel_pitch + 3.0 + ($side + 1.2) / 2.0}]
 }
 
 proc check_placed {leaf names} {
     foreach {name device} [dict get $leaf devices] {
         if {[dict get $device model] eq "cparasitic"} continue
         set count [llength [lsearch -all -exact $names $name]]
-        if {$count != 1} {error "device $name placed $count times"}
+        if {$count != 1 && $count != [dict get $device params ng]} {
+            error "device $name placed $count times"
+        }
     }
 }
 
@@ -570,16 +697,13 @@ set trim_caps {
 }
 
 proc trim_dac1 {} {
-    global trim_nmos trim_pmos_vddd trim_pmos_tap31 trim_caps section_gap
+    global trim_nmos trim_pmos_vddd trim_pmos_tap31 trim_caps
     set leaf [read_leaf trim_dac1]
     set caps [concat {*}[dict values $trim_caps]]
     check_placed $leaf [concat $trim_nmos $trim_pmos_vddd $trim_pmos_tap31 $caps]
 
     new_leaf trim_dac1
-    set x 1.5
-    foreach row [list $trim_nmos $trim_pmos_vddd $trim_pmos_tap31] {
-        set x [expr {[mos_row $leaf $row $x] + $section_gap}]
-    }
+    draw_tiers $leaf [list [list $trim_nmos $trim_pmos_vddd $trim_pmos_tap31]]
     cap_row $leaf $trim_caps 2.0 [cap_level $leaf $caps]
     route_channels [dict get $leaf ports]
 }
@@ -587,16 +711,18 @@ proc trim_dac1 {} {
 # ------------------------------------------------------------------------------
 # mdac_switches1   reference, top plate and bootstrapped switches
 # ------------------------------------------------------------------------------
-# Each bootstrap PMOS pair has a well of its own on its boosted node, and each
-# boost cap sits above the gate channel with its top plate dropped beside it.
+# Three tiers: the small reference and logic NMOS, the wide plate switches,
+# then the PMOS with each bootstrap pair in a well of its own on its boosted
+# node. Each boost cap sits above the top gate channel with its top plate
+# dropped beside it.
 
-set switch_nmos {
+set switch_nmos_logic {
     M2 M4 M6 M8 M10 M12 M15 M16 M18 M21 M22 M24 M27 M28 M30
     M53 M54 M55 M58 M59 M61 M62
     M63 M64 M65 M68 M69 M71 M72
     M73 M74 M75 M78 M79 M81 M82
-    M31 M33 M35 M37 M39 M41 M43 M45 M47 M49 M51
 }
+set switch_nmos_plate {M31 M33 M35 M37 M39 M41 M43 M45 M47 M49 M51}
 set switch_pmos_vddd {
     M1 M3 M5 M7 M9 M11 M13 M14 M17 M19 M20 M23 M25 M26 M29
     M60 M70 M80
@@ -614,17 +740,135 @@ set switch_caps {
 }
 
 proc mdac_switches1 {} {
-    global switch_nmos switch_pmos_vddd switch_pmos_boost switch_caps section_gap
+    global switch_nmos_logic switch_nmos_plate switch_pmos_vddd switch_pmos_boost switch_caps
     set leaf [read_leaf mdac_switches1]
     set caps [concat {*}[dict values $switch_caps]]
-    check_placed $leaf [concat $switch_nmos $switch_pmos_vddd {*}$switch_pmos_boost $caps]
+    check_placed $leaf [concat $switch_nmos_logic $switch_nmos_plate $switch_pmos_vddd \
+        {*}$switch_pmos_boost $caps]
 
     new_leaf mdac_switches1
-    set x 1.5
-    foreach row [list $switch_nmos $switch_pmos_vddd {*}$switch_pmos_boost] {
-        set x [expr {[mos_row $leaf $row $x] + $section_gap}]
-    }
+    draw_tiers $leaf [list [list $switch_nmos_logic] [list $switch_nmos_plate] \
+        [list $switch_pmos_vddd {*}$switch_pmos_boost]]
     cap_row $leaf $switch_caps 2.0 [cap_level $leaf $caps]
+    route_channels [dict get $leaf ports]
+}
+
+# ------------------------------------------------------------------------------
+# input_switch   CMOS sampling gates of stage 1
+# ------------------------------------------------------------------------------
+# The four NMOS sampling switches share the lower tier with the PHI_B driver,
+# and the PMOS halves sit above with both gate drivers.
+
+set input_nmos {M2 M4 M5 M7 M9 M11}
+set input_pmos {M1 M3 M6 M8 M10 M12}
+
+proc input_switch {} {
+    global input_nmos input_pmos
+    set leaf [read_leaf input_switch]
+    check_placed $leaf [concat $input_nmos $input_pmos]
+
+    new_leaf input_switch
+    draw_tiers $leaf [list [list $input_nmos] [list $input_pmos]]
+    route_channels [dict get $leaf ports]
+}
+
+# ------------------------------------------------------------------------------
+# ramp_source   coarse and fine ramp current sources
+# ------------------------------------------------------------------------------
+# The coarse and fine sources of each polarity share one row, the coarse
+# fingers set symmetrically among the fine ones so that both have the row's
+# centre, with a dummy finger at each end. Cascodes, switches and the control
+# inverters follow in rows of their own.
+
+set ramp_nmos_sources {
+    D:MNF MNF MNF MNF MNF MNF MNC MNF MNF MNF MNF MNF D:MNF
+}
+set ramp_nmos_other {MNFS MNFC MNCS MI1N MI2N MI3N MI4N}
+set ramp_pmos_sources {
+    D:MPF MPF MPF MPF MPF MPC MPF MPF MPC MPF MPF MPF MPF D:MPF
+}
+set ramp_pmos_other {MPFS MPFC MPCS MI1P MI2P MI3P MI4P}
+
+proc ramp_source {} {
+    global ramp_nmos_sources ramp_nmos_other ramp_pmos_sources ramp_pmos_other
+    set leaf [read_leaf ramp_source]
+    check_placed $leaf [concat $ramp_nmos_sources $ramp_nmos_other $ramp_pmos_sources $ramp_pmos_other]
+    check_interleave $leaf $ramp_nmos_sources {MNF MNC}
+    check_interleave $leaf $ramp_pmos_sources {MPF MPC}
+
+    new_leaf ramp_source
+    draw_tiers $leaf [list [list $ramp_nmos_sources $ramp_nmos_other] \
+        [list $ramp_pmos_sources $ramp_pmos_other]]
+    route_channels [dict get $leaf ports]
+}
+
+# ------------------------------------------------------------------------------
+# ramp_control   preset, coarse, fine and DONE logic
+# ------------------------------------------------------------------------------
+
+set control_nmos {
+    MC1N MC2N MC3N MC4N MC5N MPBN0 MPBN1 MPRN MTBN MFN0 MFN1 MFBN0 MFBN1
+    MDN0 MDN1 MDN2 MDN3 MDN4 MDN5 MDLN MDON0 MDON1 MDON2 MYN0 MYN1
+    MCN0 MCN1 MCN2 MCN3 MFIN0 MFIN1 MHSN MHRN MHON
+}
+set control_pmos {
+    MC1P MC2P MC3P MC4P MC5P MPBP0 MPBP1 MPRP MTBP MFP0 MFP1 MFBP0 MFBP1
+    MDP0 MDP1 MDP2 MDP3 MDP4 MDP5 MDLP MDOP0 MDOP1 MDOP2 MYP0 MYP1
+    MCP0 MCP1 MCP2 MCP3 MFIP0 MFIP1 MHSP MHRP MHOP
+}
+
+proc ramp_control {} {
+    global control_nmos control_pmos
+    set leaf [read_leaf ramp_control]
+    check_placed $leaf [concat $control_nmos $control_pmos]
+
+    new_leaf ramp_control
+    draw_tiers $leaf [list [list $control_nmos] [list $control_pmos]]
+    route_channels [dict get $leaf ports]
+}
+
+# ------------------------------------------------------------------------------
+# strongarm_p   PMOS-input sub-ADC comparator
+# ------------------------------------------------------------------------------
+# The four input devices are split finger by finger in common centroid
+# (ABBA for each pair on DA against DB), between dummy fingers, in a row of
+# their own. The cross-coupled pairs stand side by side.
+
+set arm_pair {D:M1A M1A M2A M2B M1B M1B M2B M2A M1A D:M1A}
+set arm_pmos {MT M3 M4 MC1P M11 M13 M15 M17}
+set arm_nmos {M5 M6 M7 M8 M9 M10 MC1N M12 M14 M16 M18}
+
+proc strongarm_p {} {
+    global arm_pair arm_pmos arm_nmos
+    set leaf [read_leaf strongarm_p]
+    check_placed $leaf [concat $arm_pair $arm_pmos $arm_nmos]
+    check_interleave $leaf $arm_pair {M1A M1B M2A M2B}
+
+    new_leaf strongarm_p
+    draw_tiers $leaf [list [list $arm_nmos] [list $arm_pmos] [list $arm_pair]]
+    route_channels [dict get $leaf ports]
+}
+
+# ------------------------------------------------------------------------------
+# decision   UP, MID, DOWN and VALID from the two comparators
+# ------------------------------------------------------------------------------
+
+set decision_nmos {
+    MZN MU1N MU2N MUON MD1N MD2N MDON MM1N MM2N MM3N MMON
+    MV1N MV2N MV3N MV4N MV5N MVON
+}
+set decision_pmos {
+    MZP MU1P MU2P MUOP MD1P MD2P MDOP MM1P MM2P MM3P MMOP
+    MV1P MV2P MV3P MV4P MV5P MVOP
+}
+
+proc decision {} {
+    global decision_nmos decision_pmos
+    set leaf [read_leaf decision]
+    check_placed $leaf [concat $decision_nmos $decision_pmos]
+
+    new_leaf decision
+    draw_tiers $leaf [list [list $decision_nmos] [list $decision_pmos]]
     route_channels [dict get $leaf ports]
 }
 
@@ -642,17 +886,216 @@ proc write_leaf {cell} {
     ext2spice -o $cell.spice
 }
 
-# Leaves side by side, not yet wired to each other
-proc stage1 {} {
-    magic::load stage1
-    box values 0 0 0 0
-    set x 0.0
-    foreach {cell name} {cap_array1 xcaps trim_dac1 xtrim mdac_switches1 xswitch} {
-        place $cell $name $x 0
-        select cell $name
-        set x [expr {[lindex [box values] 2] + 10.0}]
-        select clear
+# ------------------------------------------------------------------------------
+# stage1   leaves in columns, wired through channels
+# ------------------------------------------------------------------------------
+# Every column has a channel on its left. A pin of a leaf runs left on Metal3
+# to a Metal4 vertical of its net in that channel, and the verticals drop to
+# one Metal5 bus a net below the columns, where the stage's ports are
+# labelled. The zcd is not drawn yet; its place is held empty.
+
+set stage_columns {
+    {xswitch xtrim}
+    {xinput xcaps xdetect xramp}
+    {xhigh xlow xdecide xcontrol}
+}
+set reserved_cells {zcd}
+set reserved_width 60.0
+set leaf_gap       3.00
+set wire_wide      0.30
+set wire_pitch     0.60
+
+# A tier of ramp_source with both its channels is 21 um tall, which sizes
+# the place held for a leaf that is not drawn.
+set tier_height    21.0
+
+proc read_stage {} {
+    global root
+    set path [file join $root spice mdac_stage1.spice]
+    if {![file readable $path]} {error "no stage netlist $path"}
+    set handle [open $path]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+
+    set ports {}
+    set instances [dict create]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set ports [lrange $words 2 end]
+        } elseif {[string match -nocase x* [lindex $words 0]]} {
+            dict set instances [lindex $words 0] \
+                [dict create cell [lindex $words end] nets [lrange $words 1 end-1]]
+        }
     }
+    if {$ports eq ""} {error "$path: no .subckt line"}
+    return [dict create ports $ports instances $instances]
+}
+
+# Height held for an undrawn leaf: its fingers in a row at the drawing
+# pitch, folded into tiers of the given width
+proc reserved_height {cell width} {
+    global device_pitch finger_limit tier_height
+    set length 0.0
+    dict for {name device} [dict get [read_leaf $cell] devices] {
+        set params [dict get $device params]
+        switch -glob -- [dict get $device model] {
+            sg13_lv_* {
+                set fingers [dict get $params ng]
+                set finger_wide [expr {[microns [dict get $params w]] / $fingers}]
+                set parts [expr {ceil($finger_wide / $finger_limit - 1e-9)}]
+                set step [expr {max($device_pitch, [microns [dict get $params l]] + 1.3)}]
+                set length [expr {$length + $fingers * $parts * $step}]
+            }
+            rppd {set length [expr {$length + [microns [dict get $params w]] + 2.0}]}
+            cparasitic {}
+            default {error "$cell: no size estimate for [dict get $device model]"}
+        }
+    }
+    return [expr {ceil($length / $width) * $tier_height}]
+}
+
+proc leaf_box {cell} {
+    magic::load $cell
+    select top cell
+    set box [box values]
+    select clear
+    return $box
+}
+
+proc stage1 {} {
+    global stage_columns reserved_cells reserved_width leaf_gap wire_wide wire_pitch leaf_pins
+    set stage [read_stage]
+    set instances [dict get $stage instances]
+    set half [expr {$wire_wide / 2.0}]
+
+    # pins of every drawn instance, by net
+    set net_pins [dict create]
+    set reserved [dict create]
+    foreach column $stage_columns {
+        foreach instance $column {
+            set cell [dict get $instances $instance cell]
+            if {$cell in $reserved_cells} continue
+            set ports [dict get [read_leaf $cell] ports]
+            set nets [dict get $instances $instance nets]
+            if {[llength $ports] != [llength $nets]} {
+                error "$instance: [llength $nets] nets for [llength $ports] ports of $cell"
+            }
+            foreach port $ports net $nets {
+                if {![dict exists $leaf_pins $cell $port]} {error "$cell: no pin $port"}
+                dict lappend net_pins $net [list $instance $cell $port]
+            }
+        }
+    }
+
+    # nets wired: stage ports, and inner nets with two pins or more
+    set wired {}
+    foreach net [dict get $stage ports] {
+        if {![dict exists $net_pins $net]} {error "stage port $net has no drawn pin"}
+        lappend wired $net
+    }
+    dict for {net pins} $net_pins {
+        if {$net ni $wired && [llength $pins] > 1} {lappend wired $net}
+    }
+
+    new_leaf stage1
+
+    # columns and their channels
+    set x 0.0
+    set places [dict create]
+    set verticals [dict create]
+    set column_index 0
+    foreach column $stage_columns {
+        set nets {}
+        foreach instance $column {
+            dict for {net pins} $net_pins {
+                if {$net in $wired && $net ni $nets
+                        && [lsearch -index 0 -exact $pins $instance] >= 0} {
+                    lappend nets $net
+                }
+            }
+        }
+        set left [expr {$x + ([llength $nets] + 2) * $wire_pitch}]
+        set order 0
+        foreach net $nets {
+            dict set verticals $column_index $net [expr {$left - 1.0 - $order * $wire_pitch}]
+            incr order
+        }
+
+        set y 0.0
+        set widest 0.0
+        foreach instance $column {
+            set cell [dict get $instances $instance cell]
+            if {$cell in $reserved_cells} {
+                set height [reserved_height $cell $reserved_width]
+                dict set reserved $instance [list $left $y [expr {$left + $reserved_width}] [expr {$y + $height}]]
+                set widest [expr {max($widest, $reserved_width)}]
+            } else {
+                lassign [leaf_box $cell] box_left box_bottom box_right box_top
+                magic::load stage1
+                place $cell $instance $left $y
+                dict set places $instance [list $column_index [expr {$left - $box_left}] [expr {$y - $box_bottom}]]
+                set height [expr {$box_top - $box_bottom}]
+                set widest [expr {max($widest, $box_right - $box_left)}]
+            }
+            set y [expr {$y + $height + $leaf_gap}]
+        }
+        set x [expr {$left + $widest + $leaf_gap}]
+        incr column_index
+    }
+    magic::load stage1
+
+    # pins to verticals on Metal3
+    set span [dict create]
+    foreach net $wired {
+        foreach entry [dict get $net_pins $net] {
+            lassign $entry instance cell port
+            lassign [dict get $places $instance] column dx dy
+            lassign [dict get $leaf_pins $cell $port] layer x1 y1 x2 y2
+            if {$layer ne "metal3"} {error "$cell: pin $port on $layer, not metal3"}
+            set vertical [dict get $verticals $column $net]
+            set y [expr {$dy + ($y1 + $y2) / 2.0}]
+            rect metal3 [expr {$vertical - $half}] [expr {$y - $half}] [expr {$dx + $x2}] [expr {$y + $half}]
+            rect via3 [expr {$vertical - $half}] [expr {$y - $half}] [expr {$vertical + $half}] [expr {$y + $half}]
+            dict lappend span $net $column $y
+        }
+    }
+
+    # verticals, and buses for nets in more than one column or at a port
+    set index 0
+    set ports [dict get $stage ports]
+    foreach net $wired {
+        set columns [dict create]
+        foreach {column y} [dict get $span $net] {dict lappend columns $column $y}
+        set bused [expr {$net in $ports || [dict size $columns] > 1}]
+        set bus [expr {-2.0 - $index * $wire_pitch}]
+        set bus_left  [expr {$net in $ports ? 0.0 : 1e9}]
+        set bus_right 0.0
+        dict for {column heights} $columns {
+            set vertical [dict get $verticals $column $net]
+            set low  [tcl::mathfunc::min {*}$heights]
+            set high [tcl::mathfunc::max {*}$heights]
+            if {$bused} {
+                set low $bus
+                rect via4 [expr {$vertical - $half}] [expr {$bus - $half}] [expr {$vertical + $half}] [expr {$bus + $half}]
+            }
+            rect metal4 [expr {$vertical - $half}] [expr {$low - $half}] [expr {$vertical + $half}] [expr {$high + $half}]
+            set bus_left  [expr {min($bus_left, $vertical - $half)}]
+            set bus_right [expr {max($bus_right, $vertical + $half)}]
+        }
+        if {!$bused} continue
+        rect metal5 $bus_left [expr {$bus - $half}] [expr {max($bus_right, $bus_left + 1.0)}] [expr {$bus + $half}]
+        if {$net in $ports} {
+            pin $net metal5 0 [expr {$bus - $half}] 0.6 [expr {$bus + $half}]
+        }
+        incr index
+    }
+
+    dict for {instance box} $reserved {
+        puts "stage1: $instance held empty at [join [lmap value $box {format %.2f $value}] { }] um"
+    }
+    set single [lmap net [dict keys $net_pins] {if {$net in $wired} continue; set net}]
+    puts "stage1: wired [llength $wired] nets; left open with one drawn pin: $single"
 }
 
 # ------------------------------------------------------------------------------
@@ -668,6 +1111,10 @@ if {[catch {
     write_leaf trim_dac1
     mdac_switches1
     write_leaf mdac_switches1
+    foreach cell {input_switch ramp_source ramp_control strongarm_p decision} {
+        $cell
+        write_leaf $cell
+    }
     stage1
     write_leaf stage1
 } message]} {
