@@ -453,8 +453,8 @@ proc mos_row {leaf names x} {
         set nets [lrange [dict get $device nets] 0 3]
         if {$dummy} {set nets [lrepeat 4 [lindex $nets 3]]}
         for {set part 1} {$part <= $parts} {incr part} {
-            set name [expr {$parts == 1 ? $instance : "${instance}_$part"}]
-            lappend placed [list $name $def $labels $nets [expr {$width < 0.4}]]
+            set part_name [expr {$parts == 1 ? $instance : "${instance}_$part"}]
+            lappend placed [list $part_name $def $labels $nets [expr {$width < 0.4}]]
         }
         lappend bulks [lindex $nets 3]
     }
@@ -474,7 +474,7 @@ proc mos_row {leaf names x} {
             lassign [dict get $labels $terminal] dx dy
             stub $channel $net [expr {$column + $dx}] [expr {$base + $dy}] m2
             # Below 0.4 um the generator leaves the contact's Metal1 under
-            # the minimum area, and at 0.15 um apart from its via, so a
+            # the M1.d area, and at 0.15 um a 15 nm gap to its via, so a
             # strip joins the two down to the cell's foot.
             if {$narrow && $terminal ne "G"} {
                 rect metal1 [expr {$column + $dx - 0.15}] $base [expr {$column + $dx + 0.15}] [expr {$base + $dy}]
@@ -891,12 +891,12 @@ proc write_leaf {cell} {
 # ------------------------------------------------------------------------------
 # Every column has a channel on its left. A pin of a leaf runs left on Metal3
 # to a Metal4 vertical of its net in that channel, and the verticals drop to
-# one Metal5 bus a net below the columns, where the stage's ports are
-# labelled. The zcd is not drawn yet; its place is held empty.
+# one Metal5 bus a net below the columns where the net spans columns. The
+# zcd is not drawn yet, and its place is held empty.
 
 set stage_columns {
-    {xswitch xtrim}
-    {xinput xcaps xdetect xramp}
+    {xtrim xswitch xinput}
+    {xcaps xdetect xramp}
     {xhigh xlow xdecide xcontrol}
 }
 set reserved_cells {zcd}
@@ -1061,13 +1061,14 @@ proc stage1 {} {
         }
     }
 
-    # verticals, and buses for nets in more than one column or at a port
+    # verticals, and buses for nets in more than one column. A port in one
+    # column is labelled at the foot of its vertical.
     set index 0
     set ports [dict get $stage ports]
     foreach net $wired {
         set columns [dict create]
         foreach {column y} [dict get $span $net] {dict lappend columns $column $y}
-        set bused [expr {$net in $ports || [dict size $columns] > 1}]
+        set bused [expr {[dict size $columns] > 1}]
         set bus [expr {-2.0 - $index * $wire_pitch}]
         set bus_left  [expr {$net in $ports ? 0.0 : 1e9}]
         set bus_right 0.0
@@ -1078,6 +1079,10 @@ proc stage1 {} {
             if {$bused} {
                 set low $bus
                 rect via4 [expr {$vertical - $half}] [expr {$bus - $half}] [expr {$vertical + $half}] [expr {$bus + $half}]
+            } elseif {$net in $ports} {
+                set low -1.0
+                pin $net metal4 [expr {$vertical - $half}] [expr {$low - $half}] \
+                    [expr {$vertical + $half}] [expr {$low + 0.45}]
             }
             rect metal4 [expr {$vertical - $half}] [expr {$low - $half}] [expr {$vertical + $half}] [expr {$high + $half}]
             set bus_left  [expr {min($bus_left, $vertical - $half)}]
