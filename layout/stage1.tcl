@@ -889,15 +889,17 @@ proc write_leaf {cell} {
 # ------------------------------------------------------------------------------
 # stage1   leaves in columns, wired through channels
 # ------------------------------------------------------------------------------
-# Every column has a channel on its left. A pin of a leaf runs left on Metal3
-# to a Metal4 vertical of its net in that channel, and the verticals drop to
-# one Metal5 bus a net below the columns where the net spans columns. The
-# zcd is not drawn yet, and its place is held empty.
+# Each column faces a channel of Metal4 verticals, one a net. A plain column
+# has its channel on the left; a mirrored one is flipped so that its pins face
+# the channel of the plain column to its right, and the two share it. A pin
+# runs to its net's vertical on Metal3 from a plain column, or on Metal5
+# from a mirrored one, and nets in more than one channel meet on Metal5 buses
+# below the columns. The zcd is not drawn yet, and its place is held empty.
 
 set stage_columns {
-    {xtrim xswitch xinput}
-    {xcaps xdetect xramp}
-    {xhigh xlow xdecide xcontrol}
+    {mirrored {xtrim xswitch xinput}}
+    {plain    {xcaps xdetect xramp}}
+    {plain    {xhigh xlow xdecide xcontrol}}
 }
 set reserved_cells {zcd}
 set reserved_width 60.0
@@ -967,21 +969,21 @@ proc stage1 {} {
     global stage_columns reserved_cells reserved_width leaf_gap wire_wide wire_pitch leaf_pins
     set stage [read_stage]
     set instances [dict get $stage instances]
+    set ports [dict get $stage ports]
     set half [expr {$wire_wide / 2.0}]
 
     # pins of every drawn instance, by net
     set net_pins [dict create]
-    set reserved [dict create]
     foreach column $stage_columns {
-        foreach instance $column {
+        foreach instance [lindex $column 1] {
             set cell [dict get $instances $instance cell]
             if {$cell in $reserved_cells} continue
-            set ports [dict get [read_leaf $cell] ports]
+            set leaf_ports [dict get [read_leaf $cell] ports]
             set nets [dict get $instances $instance nets]
-            if {[llength $ports] != [llength $nets]} {
-                error "$instance: [llength $nets] nets for [llength $ports] ports of $cell"
+            if {[llength $leaf_ports] != [llength $nets]} {
+                error "$instance: [llength $nets] nets for [llength $leaf_ports] ports of $cell"
             }
-            foreach port $ports net $nets {
+            foreach port $leaf_ports net $nets {
                 if {![dict exists $leaf_pins $cell $port]} {error "$cell: no pin $port"}
                 dict lappend net_pins $net [list $instance $cell $port]
             }
@@ -990,7 +992,7 @@ proc stage1 {} {
 
     # nets wired: stage ports, and inner nets with two pins or more
     set wired {}
-    foreach net [dict get $stage ports] {
+    foreach net $ports {
         if {![dict exists $net_pins $net]} {error "stage port $net has no drawn pin"}
         lappend wired $net
     }
@@ -998,82 +1000,142 @@ proc stage1 {} {
         if {$net ni $wired && [llength $pins] > 1} {lappend wired $net}
     }
 
-    new_leaf stage1
-
-    # columns and their channels
-    set x 0.0
-    set places [dict create]
-    set verticals [dict create]
-    set column_index 0
+    # channel of each column, and the nets in each channel
+    set channel_of {}
+    set channel -1
+    set shared 0
     foreach column $stage_columns {
-        set nets {}
-        foreach instance $column {
-            dict for {net pins} $net_pins {
-                if {$net in $wired && $net ni $nets
-                        && [lsearch -index 0 -exact $pins $instance] >= 0} {
-                    lappend nets $net
+        lassign $column side members
+        if {!$shared} {incr channel}
+        lappend channel_of $channel
+        set shared [expr {$side eq "mirrored"}]
+    }
+    if {$shared} {error "stage1: the last column is mirrored and has no channel"}
+    set channel_nets [dict create]
+    foreach column $stage_columns channel $channel_of {
+        foreach instance [lindex $column 1] {
+            foreach net $wired {
+                if {[lsearch -index 0 -exact [dict get $net_pins $net] $instance] >= 0
+                        && (![dict exists $channel_nets $channel]
+                            || $net ni [dict get $channel_nets $channel])} {
+                    dict lappend channel_nets $channel $net
                 }
             }
         }
-        set left [expr {$x + ([llength $nets] + 2) * $wire_pitch}]
-        set order 0
-        foreach net $nets {
-            dict set verticals $column_index $net [expr {$left - 1.0 - $order * $wire_pitch}]
-            incr order
+    }
+
+    new_leaf stage1
+
+    # columns, channels and verticals
+    set x 0.0
+    set places [dict create]
+    set reserved [dict create]
+    set verticals [dict create]
+    set channel_left [dict create]
+    foreach column $stage_columns channel $channel_of {
+        lassign $column side members
+        set widest 0.0
+        foreach instance $members {
+            set cell [dict get $instances $instance cell]
+            if {$cell in $reserved_cells} {
+                set widest [expr {max($widest, $reserved_width)}]
+            } else {
+                lassign [leaf_box $cell] box_left box_bottom box_right box_top
+                set widest [expr {max($widest, $box_right - $box_left)}]
+            }
+        }
+        if {$side eq "mirrored"} {
+            set left $x
+            set right [expr {$x + $widest}]
+            dict set channel_left $channel $right
+            set x $right
+        } else {
+            if {![dict exists $channel_left $channel]} {dict set channel_left $channel $x}
+            set count [llength [dict get $channel_nets $channel]]
+            set left [expr {[dict get $channel_left $channel] + 2.9 + $count * $wire_pitch}]
+            set x [expr {$left + $widest + $leaf_gap}]
         }
 
         set y 0.0
-        set widest 0.0
-        foreach instance $column {
+        foreach instance $members {
             set cell [dict get $instances $instance cell]
             if {$cell in $reserved_cells} {
                 set height [reserved_height $cell $reserved_width]
                 dict set reserved $instance [list $left $y [expr {$left + $reserved_width}] [expr {$y + $height}]]
-                set widest [expr {max($widest, $reserved_width)}]
             } else {
                 lassign [leaf_box $cell] box_left box_bottom box_right box_top
-                magic::load stage1
-                place $cell $instance $left $y
-                dict set places $instance [list $column_index [expr {$left - $box_left}] [expr {$y - $box_bottom}]]
                 set height [expr {$box_top - $box_bottom}]
-                set widest [expr {max($widest, $box_right - $box_left)}]
+                magic::load stage1
+                if {$side eq "mirrored"} {
+                    set leaf_left [expr {$right - ($box_right - $box_left)}]
+                    place $cell $instance $leaf_left $y
+                    select cell $instance
+                    sideways
+                    if {abs([lindex [select bbox] 0] - $leaf_left) > 1e-6} {
+                        error "$instance: flipped out of place"
+                    }
+                    select clear
+                    dict set places $instance [list $channel -1 [expr {$leaf_left + $box_right}] \
+                        [expr {$y - $box_bottom}]]
+                } else {
+                    place $cell $instance $left $y
+                    dict set places $instance [list $channel 1 [expr {$left - $box_left}] \
+                        [expr {$y - $box_bottom}]]
+                }
             }
             set y [expr {$y + $height + $leaf_gap}]
         }
-        set x [expr {$left + $widest + $leaf_gap}]
-        incr column_index
     }
     magic::load stage1
+    dict for {channel nets} $channel_nets {
+        set order 0
+        foreach net $nets {
+            dict set verticals $channel $net \
+                [expr {[dict get $channel_left $channel] + 1.6 + $order * $wire_pitch}]
+            incr order
+        }
+    }
 
-    # pins to verticals on Metal3
+    # pins to verticals, on Metal3 from the left and Metal5 from the right
     set span [dict create]
     foreach net $wired {
         foreach entry [dict get $net_pins $net] {
             lassign $entry instance cell port
-            lassign [dict get $places $instance] column dx dy
+            lassign [dict get $places $instance] channel facing dx dy
             lassign [dict get $leaf_pins $cell $port] layer x1 y1 x2 y2
             if {$layer ne "metal3"} {error "$cell: pin $port on $layer, not metal3"}
-            set vertical [dict get $verticals $column $net]
+            set vertical [dict get $verticals $channel $net]
             set y [expr {$dy + ($y1 + $y2) / 2.0}]
-            rect metal3 [expr {$vertical - $half}] [expr {$y - $half}] [expr {$dx + $x2}] [expr {$y + $half}]
-            rect via3 [expr {$vertical - $half}] [expr {$y - $half}] [expr {$vertical + $half}] [expr {$y + $half}]
-            dict lappend span $net $column $y
+            set low  [expr {$y - $half}]
+            set high [expr {$y + $half}]
+            if {$facing > 0} {
+                rect metal3 [expr {$vertical - $half}] $low [expr {$dx + $x2}] $high
+                rect via3 [expr {$vertical - $half}] $low [expr {$vertical + $half}] $high
+            } else {
+                set edge [dict get $channel_left $channel]
+                rect metal3 [expr {$dx - $x2}] $low [expr {$edge + 0.45}] $high
+                rect via3   [expr {$edge + 0.15}] $low [expr {$edge + 0.45}] $high
+                rect metal4 [expr {$edge + 0.15}] $low [expr {$edge + 1.05}] $high
+                rect via4   [expr {$edge + 0.75}] $low [expr {$edge + 1.05}] $high
+                rect metal5 [expr {$edge + 0.75}] $low [expr {$vertical + $half}] $high
+                rect via4 [expr {$vertical - $half}] $low [expr {$vertical + $half}] $high
+            }
+            dict lappend span $net $channel $y
         }
     }
 
-    # verticals, and buses for nets in more than one column. A port in one
-    # column is labelled at the foot of its vertical.
+    # verticals, and buses for nets in more than one channel. A port in one
+    # channel is labelled at the foot of its vertical.
     set index 0
-    set ports [dict get $stage ports]
     foreach net $wired {
-        set columns [dict create]
-        foreach {column y} [dict get $span $net] {dict lappend columns $column $y}
-        set bused [expr {[dict size $columns] > 1}]
+        set channels [dict create]
+        foreach {channel y} [dict get $span $net] {dict lappend channels $channel $y}
+        set bused [expr {[dict size $channels] > 1}]
         set bus [expr {-2.0 - $index * $wire_pitch}]
         set bus_left  [expr {$net in $ports ? 0.0 : 1e9}]
         set bus_right 0.0
-        dict for {column heights} $columns {
-            set vertical [dict get $verticals $column $net]
+        dict for {channel heights} $channels {
+            set vertical [dict get $verticals $channel $net]
             set low  [tcl::mathfunc::min {*}$heights]
             set high [tcl::mathfunc::max {*}$heights]
             if {$bused} {
@@ -1100,7 +1162,7 @@ proc stage1 {} {
         puts "stage1: $instance held empty at [join [lmap value $box {format %.2f $value}] { }] um"
     }
     set single [lmap net [dict keys $net_pins] {if {$net in $wired} continue; set net}]
-    puts "stage1: wired [llength $wired] nets; left open with one drawn pin: $single"
+    puts "stage1: wired [llength $wired] nets, [expr {$index}] of them on buses; left open with one drawn pin: $single"
 }
 
 # ------------------------------------------------------------------------------
