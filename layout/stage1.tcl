@@ -319,10 +319,9 @@ set tier_gap      1.20
 set finger_limit  8.00
 
 proc new_leaf {cell} {
-    global leaf_cell stubs rows_right tier tier_base tier_top
+    global leaf_cell stubs tier tier_base tier_top
     set leaf_cell  $cell
     set stubs      {}
-    set rows_right 0.0
     set tier       0
     set tier_base  [dict create 0 0.0]
     set tier_top   [dict create 0 0.0]
@@ -425,7 +424,7 @@ proc check_interleave {leaf names matched} {
 # Each finger of a device is placed as a device of its own, and LVS merges
 # them back.
 proc mos_row {leaf names x} {
-    global leaf_cell device_pitch rows_right tier tier_base tier_top finger_limit
+    global leaf_cell device_pitch tier tier_base tier_top finger_limit
     set devices [dict get $leaf devices]
     set base [dict get $tier_base $tier]
 
@@ -502,7 +501,6 @@ proc mos_row {leaf names x} {
     rect via1 [expr {$left + 0.1}] [expr {$base - 1.05}] [expr {$left + 0.4}] [expr {$base - 0.75}]
     stub diffusion $bulk [expr {$left + 0.25}] [expr {$base - 0.9}] m2
 
-    set rows_right [expr {max($rows_right, $right)}]
     return $right
 }
 
@@ -522,7 +520,7 @@ proc draw_tiers {leaf tiers} {
 
 # Tracks, stubs and risers for every stub recorded since new_leaf
 proc route_channels {ports} {
-    global stubs rows_right channel_wide channel_pitch tier_base tier_top
+    global stubs channel_wide channel_pitch tier_base tier_top
     set half [expr {$channel_wide / 2.0}]
 
     # one track a net in each channel, in order of first use
@@ -573,12 +571,14 @@ proc route_channels {ports} {
         }
     }
 
-    # risers for nets in more than one channel
+    # risers for nets in more than one channel, left of the rows so that
+    # no track runs past its last stub
     set levels [dict create]
     dict for {channel nets} $level {
         dict for {net y} $nets {dict lappend levels $net [list $channel $y]}
     }
-    set riser [expr {$rows_right + 1.0}]
+    set riser -0.6
+    set track_left 0.0
     dict for {net places} $levels {
         if {[llength $places] < 2} continue
         set heights [lmap place $places {lindex $place 1}]
@@ -588,9 +588,9 @@ proc route_channels {ports} {
         foreach place $places {
             set y [lindex $place 1]
             rect via3 [expr {$riser - $half}] [expr {$y - $half}] [expr {$riser + $half}] [expr {$y + $half}]
-            dict set reach [list [lindex $place 0] $net] $riser
         }
-        set riser [expr {$riser + 0.8}]
+        set track_left [expr {$riser - 0.6}]
+        set riser [expr {$riser - 0.8}]
     }
 
     # tracks and port labels
@@ -598,9 +598,9 @@ proc route_channels {ports} {
         foreach net $nets {
             set y [dict get $level $channel $net]
             set end [expr {[dict get $reach [list $channel $net]] + 0.25}]
-            rect metal3 0 [expr {$y - $half}] $end [expr {$y + $half}]
+            rect metal3 $track_left [expr {$y - $half}] $end [expr {$y + $half}]
             if {$net in $ports} {
-                pin $net metal3 0 [expr {$y - $half}] 0.6 [expr {$y + $half}]
+                pin $net metal3 $track_left [expr {$y - $half}] [expr {$track_left + 0.6}] [expr {$y + $half}]
                 set ports [lsearch -all -inline -not -exact $ports $net]
             }
         }
@@ -714,7 +714,8 @@ proc trim_dac1 {} {
 # Three tiers: the small reference and logic NMOS, the wide plate switches,
 # then the PMOS with each bootstrap pair in a well of its own on its boosted
 # node. Each boost cap sits above the top gate channel with its top plate
-# dropped beside it.
+# dropped beside it. The PMOS on VX, CS and OUT lead their row, next to the
+# pins, to keep those tracks short.
 
 set switch_nmos_logic {
     M2 M4 M6 M8 M10 M12 M15 M16 M18 M21 M22 M24 M27 M28 M30
@@ -724,9 +725,9 @@ set switch_nmos_logic {
 }
 set switch_nmos_plate {M31 M33 M35 M37 M39 M41 M43 M45 M47 M49 M51}
 set switch_pmos_vddd {
+    M32 M34 M40 M42 M46 M48 M52
     M1 M3 M5 M7 M9 M11 M13 M14 M17 M19 M20 M23 M25 M26 M29
     M60 M70 M80
-    M32 M34 M40 M42 M46 M48 M52
 }
 set switch_pmos_boost {
     {M56 M57}
