@@ -308,8 +308,8 @@ proc cap_array1 {} {
 # gate channel above their tier, sources and drains drop on Metal2 to the
 # diffusion channel below it, and each net has one Metal3 track in each
 # channel that it needs. A net in more than one channel is joined by a Metal4
-# riser at the right-hand end. A row sits on its own tap strip, and a leaf
-# folds its rows into tiers stacked one above the other.
+# riser between the pins and the rows. A row sits on its own tap strip, and
+# a leaf folds its rows into tiers stacked one above the other.
 
 set device_pitch  1.60
 set section_gap   3.00
@@ -1163,7 +1163,7 @@ proc stage1 {} {
         puts "stage1: $instance held empty at [join [lmap value $box {format %.2f $value}] { }] um"
     }
     set single [lmap net [dict keys $net_pins] {if {$net in $wired} continue; set net}]
-    puts "stage1: wired [llength $wired] nets, [expr {$index}] of them on buses; left open with one drawn pin: $single"
+    puts "stage1: wired [llength $wired] nets, $index of them on buses; left open with one drawn pin: $single"
 }
 
 # ------------------------------------------------------------------------------
