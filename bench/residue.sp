@@ -57,10 +57,11 @@ evinn  vinn_src cmin vid 0 -0.5
 * ------------------------------------------------------------------------------
 * The search follows the calibration logic: each bit's trial is one code
 * below the bit's weight, with HALF high, and a negative residue keeps the
-* bit. The residue is read 0.1 ns before PHI2 falls, at the end of the
-* amplify phase. Stage 2's top plates open at DONE1, so a move of OUT1 after
-* DONE1 counts here but not in what stage 2 holds. The times below follow
-* hold = 250 ns and judged = 3.
+* bit. The residue is read 20 ps after DONE1 rises, when stage 2's top
+* plates open and its sample is taken. Stage 2's comparators fire later, on
+* FIRE, so their kickback on OUT1 is left out of the reading. A DONE1 that
+* comes after PHI2 falls is read 0.1 ns before the fall instead. The times
+* below follow hold = 250 ns and judged = 3.
 .save v(out1p) v(out1n) v(done1) v(d1up) v(d1dn) v(phi1e) v(phi2)
 + v(vinp_src) v(vinn_src) v(vrefp) v(vrefn) v(vddd)
 
@@ -78,8 +79,13 @@ foreach weight 64 32 16 8 4 2 1
   meas tran supply find v(vddd) at=250n
   let threshold = supply / 2
   set thresholds = "$&threshold"
+  meas tran topen when v(phi2)=$thresholds rise=last
   meas tran tclose when v(phi2)=$thresholds fall=last
-  let tread = tclose - 1e-10
+  meas tran tdone when v(done1)=$thresholds rise=1 td=$&topen
+  let tread = tdone + 20e-12
+  if tread gt tclose - 1e-10
+    let tread = tclose - 1e-10
+  end
   meas tran outp find v(out1p) at=$&tread
   meas tran outn find v(out1n) at=$&tread
   meas tran up find v(d1up) at=$&tread

@@ -141,12 +141,15 @@ def search_log(name, trials, final):
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
-def residue_case(name, conversions, both_high=False, missing_done=False):
+def residue_case(name, conversions, both_high=False, missing_done=False, swapped_done=False):
     """Stage-1 conversions of (VID, D, error in mV), one a clock. The input
     changes 1.5 ns into each amplify phase, the output holds its residue from
-    DONE1 until 0.2 ns after PHI2 falls and then moves by 0.1 V, and VREF is
-    0.395 V, so a wrong edge or a nominal reference shows in the error."""
+    DONE1 for 1.5 ns, takes a 30 mV kick from stage 2's comparators until
+    0.2 ns after PHI2 falls, and then moves by 0.1 V. VREF is 0.395 V, so a
+    wrong edge, a read after the kick or a nominal reference shows in the
+    error. swapped_done writes DONE1 inverted."""
     vref = 0.395
+    kick = 0.03
     stop = (len(conversions) + 2) * PERIOD
     starts = [(k + 1) * PERIOD for k in range(len(conversions))]
     columns = {
@@ -167,7 +170,8 @@ def residue_case(name, conversions, both_high=False, missing_done=False):
         target = 2 * vid - d * vref + 1e-3 * error_mv
         input_points += [(start - PERIOD + 1.5e-9, input_points[-1][1]), (start - PERIOD + 1.55e-9, vid)]
         output_points += [(start + 0.7e-9, output_points[-1][1]), (start + 0.75e-9, -0.5),
-                          (start + 4.0e-9, target), (start + 7.0e-9, target),
+                          (start + 4.0e-9, target), (start + 5.5e-9, target),
+                          (start + 5.55e-9, target + kick), (start + 7.0e-9, target + kick),
                           (start + 7.05e-9, target + 0.1)]
     input_points.append((stop, input_points[-1][1]))
     output_points.append((stop, output_points[-1][1]))
@@ -182,6 +186,10 @@ def residue_case(name, conversions, both_high=False, missing_done=False):
         rows.append([time] + [pwl_at(columns[n], time) for n in names[:5]]
                     + [0.6 + residue / 2, 0.6 - residue / 2, 0.2 + vid / 2, 0.2 - vid / 2,
                        0.6 + vref / 2, 0.6 - vref / 2])
+    if swapped_done:
+        done = names.index("done1") + 1
+        for row in rows:
+            row[done] = HIGH - row[done]
     write(name, ["time"] + names, rows)
 
 
@@ -246,6 +254,7 @@ if __name__ == "__main__":
     residue_case("residue_known.dat", known)
     residue_case("residue_both_high.dat", known, both_high=True)
     residue_case("residue_no_done.dat", known, missing_done=True)
+    residue_case("residue_done_swapped.dat", known, swapped_done=True)
 
     (HERE / "garbled.dat").write_text("time clk_pad dout5\n0 0 0\n1e-9 1.2 nan?\n")
     (HERE / "no_header.dat").write_text("0 0 0\n1e-9 1.2 0\n")
