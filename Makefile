@@ -16,7 +16,7 @@ RTL        := rtl/adc_logic_cosim.sv rtl/adc_logic.sv rtl/alignment.sv \
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl sim cost gains ramp residue test pytest signoff clean
+.PHONY: all netlist rtl sim cost gains ramp residue crossings test pytest signoff clean
 
 all: netlist rtl
 
@@ -69,6 +69,29 @@ residue: all
 	signoff sim bench/tools.toml residue --corner tt --out $(BUILD)/sim/residue_tt
 	signoff sim bench/tools.toml residue --corner ss_cold --out $(BUILD)/sim/residue_ss_cold
 	signoff sim bench/tools.toml residue --corner ff_hot --out $(BUILD)/sim/residue_ff_hot
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossing corners
+# ------------------------------------------------------------------------------
+# Every bench runs at every crossing even after a miss, and the target fails
+# at the end if any corner missed a row or could not run. JOBS is the number
+# of ngspice runs at once.
+
+CROSSINGS     := ss_cold_typ ff_hot_low ss_cold_bcs ff_hot_wcs
+BLOCK_BENCHES := zcd_headroom stage_timing trim_step boot_r switch_r lag \
+                 comparator_p comparator_n flash_levels clock_phases
+JOBS          ?= 2
+
+crossings: all
+	@mkdir -p $(BUILD)/sim/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim bench/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) \
+	    --out $(BUILD)/sim/crossings/$$corner > $(BUILD)/sim/crossings/$$corner.log 2>&1 \
+	    || status=1; \
+	  cat $(BUILD)/sim/crossings/$$corner.log; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # What CI runs

@@ -59,9 +59,9 @@ evinn  vinn_src cmin vid 0 -0.5
 * below the bit's weight, with HALF high, and a negative residue keeps the
 * bit. The residue is read 20 ps after DONE1 rises, when stage 2's top
 * plates open and its sample is taken. Stage 2's comparators fire later, on
-* FIRE, so their kickback on OUT1 is left out of the reading. A DONE1 that
-* comes after PHI2 falls is read 0.1 ns before the fall instead. The times
-* below follow hold = 250 ns and judged = 3.
+* FIRE, so their kickback on OUT1 is left out of the reading. If DONE1 comes
+* later than 0.1 ns before PHI2 falls, the residue is read at that point
+* instead. The times below follow hold = 250 ns and judged = 3.
 .save v(out1p) v(out1n) v(done1) v(d1up) v(d1dn) v(phi1e) v(phi2)
 + v(vinp_src) v(vinn_src) v(vrefp) v(vrefn) v(vddd)
 
