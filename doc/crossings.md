@@ -23,8 +23,9 @@ slowest at -40 C and 1.08 V, where the amplify-phase budget of the okapipe
 architecture (section 7.1) is drawn up and where the switches are weakest.
 Fast transistors were placed at 125 C and 1.08 V because the design review's
 failing case for the detector's built-in offset was found there, and the low
-supply leaves the rppd-loaded detector the least headroom. Typical passives at ss_cold_typ
-and ff_hot_low separate the transistor crossing from the passive corner.
+supply leaves the rppd-loaded detector the least headroom. Typical passives
+at ss_cold_typ and ff_hot_low separate the transistor crossing from the
+passive corner.
 
 The corners are defined in bench/crossings.toml, which includes the project's
 configuration. `make crossings` runs the ten block benches at the four
@@ -37,7 +38,8 @@ ten block benches on one thread. ss_cold_typ ran from 22:54 to 23:08 UTC and
 ff_hot_low from 23:08 to 23:21 UTC, both from `make crossings`. ss_cold_bcs
 ran from 23:21 to 23:35 UTC and ff_hot_wcs from 23:22 to 23:36 UTC, by the
 same command line started by hand, so that two runs went at once. The
-trim_step rows hold three mismatch samples, and the range over them is given.
+trim_step rows hold three mismatch samples. The table gives the range over
+them for the two step rows and the worst sample for the two end rows.
 
 The following table gives each row's figure at each crossing against its
 limit.
@@ -74,8 +76,9 @@ its limit at both ss crossings.
 zcd_dynamic_delay is missed at all four crossings, by 0.39 ns at the fast
 ones and 0.54 to 0.56 ns at the slow ones. The row already stands open at the
 locked corners, with 0.400 ns at tt and 0.532 ns at ss_cold in the
-zcd_headroom runs of 11:49 UTC, and the crossings add no new cause. The slow corner with typical or bcs passives is 0.01 to
-0.03 ns worse than with wcs passives.
+zcd_headroom runs of 11:49 UTC, and the crossings add no new cause. The
+slow corner with typical or bcs passives is 0.01 to 0.03 ns worse than with
+wcs passives.
 
 ### 3.2 Bootstrapped switch spread at ss_cold_bcs
 
@@ -83,11 +86,26 @@ boot_spread is 33.0 ohm at ss_cold_bcs, against 28.5 ohm at ss_cold_typ with
 the same transistors. Over the eleven input levels from 0.31 to 0.77 V the
 switch resistance rises from 67.2 to 100.2 ohm at ss_cold_bcs and from 63.8 to
 92.3 ohm at ss_cold_typ, so the bcs passives raise it at every level and most
-at the top of the range. The boost capacitor of bootstrap_switch is a
-cap_cmim, which is smallest at bcs. The likely cause is that its charge
-shared with the switch gate then gives the least gate overdrive, and the
-overdrive falls further as the input rises. This was not confirmed by a
-probe of the boosted gate.
+at the top of the range.
+
+The boosted gate was probed with a copy of the boot_r deck that also saves the
+gate of bootstrap_switch (scratch runs at ss_cold, ss_cold_typ and ss_cold_bcs
+at 23:41 UTC, not kept in the project). The following table gives the switch's
+gate-source voltage at the lowest and highest input level at the three slow
+corners.
+
+| Corner      | Passives | Vgs at 0.31 V | Vgs at 0.77 V | Spread   |
+|-------------|----------|---------------|---------------|----------|
+| ss_cold     | wcs      | 0.927 V       | 0.893 V       | 25.3 ohm |
+| ss_cold_typ | typical  | 0.915 V       | 0.878 V       | 28.5 ohm |
+| ss_cold_bcs | bcs      | 0.901 V       | 0.861 V       | 33.0 ohm |
+
+The boost capacitor is a cap_cmim, which is smallest at bcs, so less of its
+charge reaches the gate and Vgs is 26 to 32 mV lower than at ss_cold. Vgs
+also falls by about 40 mV over the input range at each corner, while the
+threshold rises with the input through the body effect, because the switch's
+bulk is at VSSD. With about 0.3 V of overdrive at ss and -40 C, the lost boost
+is enough to take the spread over 30 ohm.
 
 ### 3.3 Inter-stage lag at the slow crossings
 
@@ -105,13 +123,18 @@ judged clock.
 | +0.20 V       | -0.191 mV       | -1.719 mV       | -0.058 mV      | 6.81 ns           | 6.80 ns           | 5.96 ns          |
 | -0.20 V       | +0.078 mV       | +0.054 mV       | +0.020 mV      | 6.66 ns           | 6.75 ns           | 5.43 ns          |
 
-The error comes mostly from the positive residues. At both slow crossings DONE1 rises at
-the same point of the clock, within 0.15 ns, whatever the residue, whereas at
-ff_hot_wcs it moves by 0.5 ns with the residue as the ramp time does. A DONE1
-that does not follow the residue is what a forced DONE from the early phase
-edge gives, so stage 1's loop most likely runs out of time at ss, -40 C and
-1.08 V with typical or bcs passives, and stage 2 then samples while OUT1 is
-still moving. The lag bench saves no clock phase, so the forced DONE was not
-confirmed, and stage_timing, which reports no forced DONE at these corners,
-runs the stage with stand-in switches and ideal phases. No circuit was
-changed.
+The error comes mostly from the positive residues. At both slow crossings
+DONE1 rises at the same point of the clock, within 0.15 ns, whatever the
+residue, whereas at ff_hot_wcs it moves by 0.5 ns with the residue as the
+ramp time does.
+
+A copy of the lag deck that also saves PHI2 and PHI2E was run at ss_cold_bcs
+(scratch run from 23:41 to 23:51 UTC, not kept in the project), with the same
+lag figures as the run above. In each of the five judged conversions PHI2E
+falls 0.33 ns before PHI2, and DONE1 rises 0.03 to 0.09 ns after PHI2E falls.
+Stage 1's DONE is therefore forced from the early phase edge at every
+residue, so its held level is set by the clock and not by the zero crossing,
+and the lag is read less than 0.1 ns before PHI2 falls.
+stage_timing reports no forced DONE at the same corner because it runs the
+stage with stand-in switches and ideal phases. This agrees with the forced
+DONEs recorded at ss_cold in the whole core. No circuit was changed.
