@@ -19,7 +19,7 @@ RTL        := rtl/adc_logic_cosim.sv rtl/adc_logic.sv rtl/alignment.sv \
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl sim cost gains ramp residue crossings layout test pytest signoff clean
+.PHONY: all netlist rtl sim cost gains ramp residue crossings layout layout-plot test pytest signoff clean
 
 all: netlist rtl
 
@@ -53,6 +53,9 @@ $(RTL_OUT)/adc_logic.vvp: $(RTL)
 
 layout: $(LAYOUT)/stage1.gds
 	$(PYTHON_EXE) scripts/layout_rules.py $(LAYOUT)/stage1.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_plot.py $(LAYOUT)/stage1.gds doc/stage1_layout.png
 
 STAGE1_LEAVES := cap_array1 trim_dac1 mdac_switches1 input_switch ramp_source ramp_control \
                  strongarm_p decision zcd

@@ -108,15 +108,19 @@ Two commands cover normal work.
 | `make sim` | runs the whole ADC at typical on a ramp of one LSB a sample with loaded trim codes and writes its transfer curve to `doc/transfer_tt.png` |
 | `make test` | what CI runs: netlists, logic, the script tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Four more run whole-ADC benches that CI's time cannot hold. They use
-`bench/tools.toml`, which adds these benches to the sign-off configuration.
+Four more run whole-ADC benches alone, and two draw the layout. `make ramp`,
+`make residue` and `make cost` use `bench/tools.toml`, which adds benches that CI's time cannot
+hold to the sign-off configuration. `make gains` runs CI's own `stage_gains`
+bench at tt.
 
 | Command | What it does |
 |---|---|
 | `make ramp` | the `ramp` bench at the three corners: stage-level trim searches, then a one-LSB ramp with those codes loaded, and the power |
 | `make residue` | the `residue` bench at the three corners |
-| `make gains` | the `stage_gains` bench at tt: each stage's residue gain, offset and forced DONEs in the whole core |
+| `make gains` | the `stage_gains` bench at tt: each stage's residue gain, offset, error spread and forced DONEs in the whole core |
 | `make cost` | the whole ADC for 24 clocks at tt and ss_cold, printing ngspice's iterations and CPU seconds per clock and the forced DONEs |
+| `make layout` | draws stage 1 with `layout/stage1.tcl` in Magic (every leaf but the detector, placed and wired), writes GDS and extracted netlists under `build/layout/`, and checks LU.b and the wide-metal spacing rules on the GDS with `scripts/layout_rules.py` |
+| `make layout-plot` | after `make layout`, draws the stage's GDS to `doc/stage1_layout.png` with KLayout |
 
 The matplotlib package is needed for `make sim` only. The sign-off command
 `signoff` is a tool the project needs. It must be on the
@@ -137,6 +141,7 @@ The table lists the folders.
 | `rtl/` | the logic in SystemVerilog |
 | `bench/` | ngspice testbenches, the logic bench in `bench/logic/` |
 | `flow/` | the logic through the stock OpenROAD flow, timing and power |
+| `layout/` | the Magic script that draws stage 1 |
 | `scripts/` | measurement scripts used by the benches |
 | `tests/` | tests of those scripts, with their inputs in `tests/cases/` |
 | `signoff/` | configuration, locked limits and the pending list |
