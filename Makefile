@@ -60,12 +60,13 @@ layout-plot: layout
 STAGE1_LEAVES := cap_array1 trim_dac1 mdac_switches1 input_switch ramp_source ramp_control \
                  strongarm_p decision zcd
 
-$(LAYOUT)/stage1.gds: layout/stage1.tcl spice/mdac_stage1.spice \
+$(LAYOUT)/stage1.gds: layout/stage1.tcl scripts/extblock.py spice/mdac_stage1.spice \
                      $(patsubst %,$(NETLIST)/%.spice,$(STAGE1_LEAVES))
 	@mkdir -p $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl < /dev/null > $(LAYOUT)/stage1.log 2>&1 \
 	  || { tail -20 $(LAYOUT)/stage1.log; exit 1; }
 	@test -s $(LAYOUT)/stage1.spice || { echo "stage1.tcl wrote no extracted netlist"; exit 1; }
+	$(PYTHON_EXE) scripts/extblock.py $(LAYOUT)/*.gds
 
 # ------------------------------------------------------------------------------
 # Whole ADC on a ramp at typical

@@ -346,6 +346,11 @@ proc channel_nets {kind level} {
     return $nets
 }
 
+# Device named by a row entry such as M1, D:M1 or MT/9
+proc entry_device {entry} {
+    return [lindex [split [lindex [split $entry /] 0] :] end]
+}
+
 # Start a tier above the gate channel of the last one, leaving room for the
 # diffusion channel that the rows of the new tier will need.
 proc new_tier {leaf rows} {
@@ -354,8 +359,13 @@ proc new_tier {leaf rows} {
     set nets {}
     foreach row $rows {
         foreach entry $row {
-            set name [lindex [split $entry :] end]
-            lassign [dict get $devices $name nets] drain gate source bulk
+            set device [dict get $devices [entry_device $entry]]
+            if {[dict get $device model] eq "rppd"} {
+                lassign [dict get $device nets] source gate bulk
+                set drain $bulk
+            } else {
+                lassign [dict get $device nets] drain gate source bulk
+            }
             foreach net [list $drain $source $bulk] {
                 if {$net ni $nets} {lappend nets $net}
             }
@@ -370,31 +380,60 @@ proc new_tier {leaf rows} {
 }
 
 # Fingers of a row in the order drawn. A device named once is drawn finger
-# after finger; one named ng times is drawn a finger at each mention, for
-# interdigitated and common-centroid rows. D:NAME is a dummy of NAME's finger
-# with every terminal on the bulk.
+# after finger; one named several times is drawn as that many equal fingers,
+# one at each mention, for interdigitated and common-centroid rows. NAME/K
+# draws NAME as K equal fingers in a run, and D:NAME is a dummy of NAME's
+# finger with every terminal on the bulk. The fingers drawn must be a
+# multiple or a divisor of the device's ng, and LVS merges them back.
 proc row_fingers {leaf names} {
     set devices [dict get $leaf devices]
+    set bare [lmap entry $names {lindex [split $entry /] 0}]
+
+    # equal fingers drawn for each device
+    set pieces [dict create]
+    foreach entry $names base $bare {
+        if {[string match D:* $base]} continue
+        set count [dict get $devices $base params ng]
+        set mentions [llength [lsearch -all -exact $bare $base]]
+        set split [lindex [split $entry /] 1]
+        if {$split ne ""} {
+            if {$mentions != 1} {error "$base: split and named $mentions times"}
+            set drawn $split
+        } elseif {$mentions == 1} {
+            set drawn $count
+        } else {
+            set drawn $mentions
+        }
+        if {$drawn % $count != 0 && $count % $drawn != 0} {
+            error "$base: $drawn fingers drawn for ng=$count"
+        }
+        dict set pieces $base $drawn
+    }
+
     set fingers {}
     set drawn [dict create]
     set dummies 0
-    foreach entry $names {
-        set name [lindex [split $entry :] end]
-        set count [dict get $devices $name params ng]
-        set mentions [llength [lsearch -all -exact $names $name]]
-        if {[string match D:* $entry]} {
-            incr dummies
-            lappend fingers [list $name dummy_$dummies 1]
-        } elseif {$mentions == 1 && $count > 1} {
-            for {set finger 1} {$finger <= $count} {incr finger} {
-                lappend fingers [list $name ${name}_$finger 0]
-            }
-        } elseif {$mentions == $count || $mentions == 1} {
-            dict incr drawn $name
-            set suffix [expr {$count == 1 ? "" : "_[dict get $drawn $name]"}]
-            lappend fingers [list $name $name$suffix 0]
+    foreach base $bare {
+        set name [lindex [split $base :] end]
+        if {[dict exists $pieces $name]} {
+            set count [dict get $pieces $name]
         } else {
-            error "$name: named $mentions times, has $count fingers"
+            set count [dict get $devices $name params ng]
+        }
+        if {[string match D:* $base]} {
+            incr dummies
+            lappend fingers [list $name dummy_$dummies 1 $count]
+        } elseif {[llength [lsearch -all -exact $bare $name]] == 1} {
+            if {$count == 1} {
+                lappend fingers [list $name $name 0 1]
+            } else {
+                for {set finger 1} {$finger <= $count} {incr finger} {
+                    lappend fingers [list $name ${name}_$finger 0 $count]
+                }
+            }
+        } else {
+            dict incr drawn $name
+            lappend fingers [list $name ${name}_[dict get $drawn $name] 0 $count]
         }
     }
     return $fingers
@@ -431,11 +470,11 @@ proc mos_row {leaf names x} {
     set placed {}
     set bulks {}
     foreach finger [row_fingers $leaf $names] {
-        lassign $finger name instance dummy
+        lassign $finger name instance dummy pieces
         set device [dict get $devices $name]
         set params [dict get $device params]
         if {[dict get $params m] != 1} {error "$name: m other than 1"}
-        set width  [expr {[microns [dict get $params w]] / [dict get $params ng]}]
+        set width  [expr {[microns [dict get $params w]] / $pieces}]
         set length [microns [dict get $params l]]
         set model [dict get $device model]
 
@@ -459,7 +498,7 @@ proc mos_row {leaf names x} {
     }
     if {[llength [lsort -unique $bulks]] != 1} {error "row $names: more than one bulk net"}
     set bulk [lindex $bulks 0]
-    set pmos [string match *pmos [dict get $devices [lindex [split [lindex $names 0] :] end] model]]
+    set pmos [string match *pmos [dict get $devices [entry_device [lindex $names 0]] model]]
 
     magic::load $leaf_cell
     set left $x
@@ -513,7 +552,11 @@ proc draw_tiers {leaf tiers} {
         set first 0
         set x 1.5
         foreach row $rows {
-            set x [expr {[mos_row $leaf $row $x] + $section_gap}]
+            if {[dict get $leaf devices [entry_device [lindex $row 0]] model] eq "rppd"} {
+                set x [expr {[rppd_row $leaf $row $x] + $section_gap}]
+            } else {
+                set x [expr {[mos_row $leaf $row $x] + $section_gap}]
+            }
         }
     }
 }
@@ -667,10 +710,11 @@ proc cap_level {leaf caps} {
 }
 
 proc check_placed {leaf names} {
+    set bare [lmap entry $names {lindex [split $entry /] 0}]
     foreach {name device} [dict get $leaf devices] {
         if {[dict get $device model] eq "cparasitic"} continue
-        set count [llength [lsearch -all -exact $names $name]]
-        if {$count != 1 && $count != [dict get $device params ng]} {
+        set count [llength [lsearch -all -exact $bare $name]]
+        if {$count == 0 || ($count != 1 && $count % [dict get $device params ng] != 0)} {
             error "device $name placed $count times"
         }
     }
@@ -876,6 +920,129 @@ proc decision {} {
 }
 
 # ------------------------------------------------------------------------------
+# zcd   zero-crossing detector
+# ------------------------------------------------------------------------------
+# Each input device is split into ten 2 um fingers, interdigitated ABBA BAAB
+# between dummy fingers, in a tier of its own so that only VSSA, VXP and VXN
+# share its gate channel. Both tail sources and their enable switches take
+# the tier above, and the second stage, the enable chain, the output
+# inverters and the rppd loads the top tier.
+
+set zcd_pair {
+    D:M1
+    M1 M2 M2 M1  M2 M1 M1 M2  M1 M2 M2 M1  M2 M1 M1 M2  M1 M2 M2 M1
+    D:M1
+}
+set zcd_tails   {MT/9 MT2/12}
+set zcd_switch  {MS MS2}
+set zcd_nmos    {M3 M4 M4 M3 M9 MB1N MB2N ME1N ME2N ME3N ME4N ME5N}
+set zcd_pmos    {M5 M6 MB1P MB2P ME1P ME2P ME3P ME4P ME5P}
+set zcd_loads   {R1 R2}
+
+# Side of the rppd unit's bounding box that lies beyond its guard ring's
+# Activ, the ring's width, and the ring's space from the row before it
+set ring_margin 0.31
+set ring_wide   0.30
+set ring_space  2.00
+
+# Resistors side by side in the current tier, each in the generator's guard
+# ring. Neighbours step by one ring width less than the ring, so the ring side
+# between two units is drawn twice in one place and the bodies match. The
+# second node rises to the gate channel and the first, a supply with its own
+# track there already, drops to the diffusion channel. LVS takes either end
+# of a resistor for either node.
+proc rppd_row {leaf names x} {
+    global leaf_cell tier tier_base tier_top ring_margin ring_wide ring_space section_gap
+    set devices [dict get $leaf devices]
+    set base [dict get $tier_base $tier]
+    set bottom [expr {$base - 1.25 - $ring_margin}]
+
+    set column [expr {$x - $section_gap + $ring_space - $ring_margin}]
+    set tied 0
+    foreach name $names {
+        set device [dict get $devices $name]
+        set params [dict get $device params]
+        if {[dict get $device model] ne "rppd" || [dict get $params m] != 1} {
+            error "$name: not a single rppd"
+        }
+        lassign [dict get $device nets] supply end bulk
+        # Magic's bar contacts break CntB.h1, and with nx above 1 it
+        # extracts no device, so each unit is a cell of its own.
+        set def [unit_cell rppd w [microns [dict get $params w]] l [microns [dict get $params l]] \
+            nx 1 bar 0]
+        set labels [cell_labels $def {R1 R2 B}]
+        lassign [dict get $labels size] cell_wide cell_high
+        # The generator's cell snaps by the centre line of its ring
+        # contacts, not by its drawn box, so the cell is placed again by
+        # the offset found.
+        magic::load $leaf_cell
+        place $def $name $column $bottom
+        select cell $name
+        lassign [select bbox] drawn_left drawn_bottom
+        delete
+        select clear
+        place $def $name [expr {2.0 * $column - $drawn_left}] [expr {2.0 * $bottom - $drawn_bottom}]
+
+        # the generator's own vias bring each end up to Metal2
+        foreach {terminal net channel} [list R1 $end gate R2 $supply diffusion] {
+            lassign [dict get $labels $terminal] dx dy
+            stub $channel $net [expr {$column + $dx}] [expr {$bottom + $dy}] m2
+        }
+
+        # The ring's Metal1 is narrower than a via, so a pad below it takes
+        # the bulk tie, set off to the left to clear the lower end's stub.
+        if {!$tied} {
+            lassign [dict get $labels B] dx dy
+            set x_via [expr {$column + $dx - 0.8}]
+            set y_via [expr {$bottom + $dy - 0.2}]
+            rect metal1 [expr {$x_via - 0.2}] [expr {$y_via - 0.15}] [expr {$x_via + 0.2}] [expr {$bottom + $dy + 0.05}]
+            rect via1   [expr {$x_via - 0.095}] [expr {$y_via - 0.095}] [expr {$x_via + 0.095}] [expr {$y_via + 0.095}]
+            rect metal2 [expr {$x_via - 0.1}] [expr {$y_via - 0.15}] [expr {$x_via + 0.1}] [expr {$y_via + 0.15}]
+            stub diffusion $bulk $x_via $y_via m2
+            set tied 1
+        }
+
+        dict set tier_top $tier [expr {max([dict get $tier_top $tier], $bottom + $cell_high - $base)}]
+        set right [expr {$column + $cell_wide}]
+        set column [expr {$right - 2.0 * $ring_margin - $ring_wide}]
+    }
+    return $right
+}
+
+proc zcd {} {
+    global zcd_pair zcd_switch zcd_tails zcd_nmos zcd_pmos zcd_loads
+    global stubs tier_base tier_top channel_wide channel_pitch
+    set leaf [read_leaf zcd]
+    check_placed $leaf [concat $zcd_pair $zcd_tails $zcd_switch $zcd_nmos $zcd_pmos $zcd_loads]
+    check_interleave $leaf $zcd_pair {M1 M2}
+
+    new_leaf zcd
+    draw_tiers $leaf [list [list $zcd_pair] [list $zcd_tails $zcd_switch] \
+        [list $zcd_nmos $zcd_pmos $zcd_loads]]
+    set inputs [channel_nets gate 0]
+    if {$inputs ne {VSSA VXP VXN}} {error "zcd: input gate channel holds $inputs"}
+    route_channels [dict get $leaf ports]
+
+    # The dummies' VSSA track runs below VXP only, so a VSSA line is drawn
+    # above VXN along the same span and joined to that track past the last
+    # input finger, to give both inputs the same neighbours.
+    set half [expr {$channel_wide / 2.0}]
+    set ground [expr {[dict get $tier_base 0] + [dict get $tier_top 0] + 1.0}]
+    set shield [expr {$ground + 3 * $channel_pitch}]
+    set end [tcl::mathfunc::max {*}[lmap entry $stubs {
+        if {[lindex $entry 0] ne "gate:0" || [lindex $entry 1] ne "VSSA"} continue
+        lindex $entry 2
+    }]]
+    lassign [leaf_box zcd] left
+    magic::load zcd
+    rect metal3 $left [expr {$shield - $half}] [expr {$end + 0.25}] [expr {$shield + $half}]
+    rect metal2 [expr {$end - 0.1}] [expr {$ground - $half}] [expr {$end + 0.1}] [expr {$shield + $half}]
+    foreach y [list $ground $shield] {
+        rect via2 [expr {$end - 0.1}] [expr {$y - $half}] [expr {$end + 0.1}] [expr {$y + $half}]
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -897,22 +1064,16 @@ proc write_leaf {cell} {
 # the channel of the plain column to its right, and the two share it. A pin
 # runs to its net's vertical on Metal3 from a plain column, or on Metal5
 # from a mirrored one, and nets in more than one channel meet on Metal5 buses
-# below the columns. The zcd is not drawn yet, and its place is held empty.
+# below the columns.
 
 set stage_columns {
     {mirrored {xtrim xswitch xinput}}
     {plain    {xcaps xdetect xramp}}
     {plain    {xhigh xlow xdecide xcontrol}}
 }
-set reserved_cells {zcd}
-set reserved_width 60.0
 set leaf_gap       3.00
 set wire_wide      0.30
 set wire_pitch     0.60
-
-# A tier of ramp_source with both its channels is 21 um tall, which sizes
-# the place held for a leaf that is not drawn.
-set tier_height    21.0
 
 proc read_stage {} {
     global root
@@ -937,29 +1098,6 @@ proc read_stage {} {
     return [dict create ports $ports instances $instances]
 }
 
-# Height held for an undrawn leaf: its fingers in a row at the drawing
-# pitch, folded into tiers of the given width
-proc reserved_height {cell width} {
-    global device_pitch finger_limit tier_height
-    set length 0.0
-    dict for {name device} [dict get [read_leaf $cell] devices] {
-        set params [dict get $device params]
-        switch -glob -- [dict get $device model] {
-            sg13_lv_* {
-                set fingers [dict get $params ng]
-                set finger_wide [expr {[microns [dict get $params w]] / $fingers}]
-                set parts [expr {ceil($finger_wide / $finger_limit - 1e-9)}]
-                set step [expr {max($device_pitch, [microns [dict get $params l]] + 1.3)}]
-                set length [expr {$length + $fingers * $parts * $step}]
-            }
-            rppd {set length [expr {$length + [microns [dict get $params w]] + 2.0}]}
-            cparasitic {}
-            default {error "$cell: no size estimate for [dict get $device model]"}
-        }
-    }
-    return [expr {ceil($length / $width) * $tier_height}]
-}
-
 proc leaf_box {cell} {
     magic::load $cell
     select top cell
@@ -969,7 +1107,7 @@ proc leaf_box {cell} {
 }
 
 proc stage1 {} {
-    global stage_columns reserved_cells reserved_width leaf_gap wire_wide wire_pitch leaf_pins
+    global stage_columns leaf_gap wire_wide wire_pitch leaf_pins
     set stage [read_stage]
     set instances [dict get $stage instances]
     set ports [dict get $stage ports]
@@ -980,7 +1118,6 @@ proc stage1 {} {
     foreach column $stage_columns {
         foreach instance [lindex $column 1] {
             set cell [dict get $instances $instance cell]
-            if {$cell in $reserved_cells} continue
             set leaf_ports [dict get [read_leaf $cell] ports]
             set nets [dict get $instances $instance nets]
             if {[llength $leaf_ports] != [llength $nets]} {
@@ -1032,7 +1169,6 @@ proc stage1 {} {
     # columns, channels and verticals
     set x 0.0
     set places [dict create]
-    set reserved [dict create]
     set verticals [dict create]
     set channel_left [dict create]
     foreach column $stage_columns channel $channel_of {
@@ -1040,12 +1176,8 @@ proc stage1 {} {
         set widest 0.0
         foreach instance $members {
             set cell [dict get $instances $instance cell]
-            if {$cell in $reserved_cells} {
-                set widest [expr {max($widest, $reserved_width)}]
-            } else {
-                lassign [leaf_box $cell] box_left box_bottom box_right box_top
-                set widest [expr {max($widest, $box_right - $box_left)}]
-            }
+            lassign [leaf_box $cell] box_left box_bottom box_right box_top
+            set widest [expr {max($widest, $box_right - $box_left)}]
         }
         if {$side eq "mirrored"} {
             set left $x
@@ -1062,30 +1194,28 @@ proc stage1 {} {
         set y 0.0
         foreach instance $members {
             set cell [dict get $instances $instance cell]
-            if {$cell in $reserved_cells} {
-                set height [reserved_height $cell $reserved_width]
-                dict set reserved $instance [list $left $y [expr {$left + $reserved_width}] [expr {$y + $height}]]
-            } else {
-                lassign [leaf_box $cell] box_left box_bottom box_right box_top
-                set height [expr {$box_top - $box_bottom}]
-                magic::load stage1
-                if {$side eq "mirrored"} {
-                    set leaf_left [expr {$right - ($box_right - $box_left)}]
-                    place $cell $instance $leaf_left $y
-                    select cell $instance
-                    sideways
-                    if {abs([lindex [select bbox] 0] - $leaf_left) > 1e-6} {
-                        error "$instance: flipped out of place"
-                    }
-                    select clear
-                    dict set places $instance [list $channel -1 [expr {$leaf_left + $box_right}] \
-                        [expr {$y - $box_bottom}]]
-                } else {
-                    place $cell $instance $left $y
-                    dict set places $instance [list $channel 1 [expr {$left - $box_left}] \
-                        [expr {$y - $box_bottom}]]
+            lassign [leaf_box $cell] box_left box_bottom box_right box_top
+            set height [expr {$box_top - $box_bottom}]
+            magic::load stage1
+            if {$side eq "mirrored"} {
+                set leaf_left [expr {$right - ($box_right - $box_left)}]
+                place $cell $instance $leaf_left $y
+                select cell $instance
+                sideways
+                if {abs([lindex [select bbox] 0] - $leaf_left) > 1e-6} {
+                    error "$instance: flipped out of place"
                 }
+                select clear
+                dict set places $instance [list $channel -1 [expr {$leaf_left + $box_right}] \
+                    [expr {$y - $box_bottom}]]
+            } else {
+                place $cell $instance $left $y
+                dict set places $instance [list $channel 1 [expr {$left - $box_left}] \
+                    [expr {$y - $box_bottom}]]
             }
+            set leaf_x [expr {$side eq "mirrored" ? $right - ($box_right - $box_left) : $left}]
+            puts [format "stage1: %-8s at %.2f %.2f %.2f %.2f um" $instance $leaf_x $y \
+                [expr {$leaf_x + $box_right - $box_left}] [expr {$y + $height}]]
             set y [expr {$y + $height + $leaf_gap}]
         }
     }
@@ -1161,9 +1291,6 @@ proc stage1 {} {
         incr index
     }
 
-    dict for {instance box} $reserved {
-        puts "stage1: $instance held empty at [join [lmap value $box {format %.2f $value}] { }] um"
-    }
     set single [lmap net [dict keys $net_pins] {if {$net in $wired} continue; set net}]
     puts "stage1: wired [llength $wired] nets, $index of them on buses; left open with one drawn pin: $single"
 }
@@ -1181,7 +1308,7 @@ if {[catch {
     write_leaf trim_dac1
     mdac_switches1
     write_leaf mdac_switches1
-    foreach cell {input_switch ramp_source ramp_control strongarm_p decision} {
+    foreach cell {input_switch ramp_source ramp_control strongarm_p decision zcd} {
         $cell
         write_leaf $cell
     }
