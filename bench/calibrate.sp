@@ -48,10 +48,10 @@ let residue1 = v(xcore.out1p) - v(xcore.out1n)
 meas tran vddd_end find v(vddd) at=1.64u
 let done_level = vddd_end / 2
 set done_levels = "$&done_level"
-meas tran da when v(xcore.done1)=$done_levels rise=last from=1.5875u to=1.59345u
-meas tran db when v(xcore.done1)=$done_levels rise=last from=1.6000u to=1.60595u
-meas tran dc when v(xcore.done1)=$done_levels rise=last from=1.6125u to=1.61845u
-meas tran dd when v(xcore.done1)=$done_levels rise=last from=1.6250u to=1.63095u
+meas tran da when v(xcore.done1)=$done_levels rise=last from=1.5875u to=1.59445u
+meas tran db when v(xcore.done1)=$done_levels rise=last from=1.6000u to=1.60695u
+meas tran dc when v(xcore.done1)=$done_levels rise=last from=1.6125u to=1.61945u
+meas tran dd when v(xcore.done1)=$done_levels rise=last from=1.6250u to=1.63195u
 let ra = da + 20p
 let rb = db + 20p
 let rc = dc + 20p

@@ -137,10 +137,17 @@ its cases.
      - ``calibration_clocks`` compares each trim code with its own final
        value, so a search that settles on a wrong code still passes.
      - serious
-     - ``calibrate`` is to fail unless CAL_RANGE is low and every stage's
-       residue offset is nulled within one step, and ``ramp`` is to load the
-       codes found by the logic at the same corner.
-     - Both benches are pending.
+     - ``calibrate`` now fails unless CAL_RANGE is low, stage 1's residue
+       with the input shorted is within one step (1.5 mV) where stage 2
+       samples it, and no DONE is forced once the bias has settled. It reads
+       -1.98, -4.26 and -4.20 mV at tt, ss_cold and ff_hot (00:24, 01:08
+       and 00:27 UTC). The search takes its sign from the back-end code, so
+       part of that is where the back-end's mid-scale transition lies.
+       ``ramp`` loads codes from its own stage-level search.
+     - Rows ``calibration_range``, ``calibration_residue`` and
+       ``calibration_forced_dones``, pending where missed. The distance
+       from a stage-level search inside ``calibrate`` is pending
+       (``review-case-2``).
    * - C3
      - A comparator with an SR latch keeps its last decision through
        precharge, so VALID never falls and the ramp can start on a stale D.
@@ -156,7 +163,7 @@ its cases.
 
 The third review ran the first landing's benches and the whole core. The
 table gives its cases and where each stands. Figures name their runs, all
-`signoff sim` runs of 2026-12-25 on the schematics.
+`signoff sim` runs of 2026-12-25 and 2026-12-26 (UTC) on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -175,45 +182,68 @@ table gives its cases and where each stands. Figures name their runs, all
        stage's comparators kicking OUT before that stage's sample was
        locked. They now fire after the top plates open, stage 3 carries the
        other stages' output load, and the fine sources have 10 units
-       (design failure notes, section 23). ``stage_gains`` at tt (18:02 UTC)
-       leaves 4.2, 1.7 and 4.8 mV about a straight line in stages 1 to 3.
-       The short bench still carries less load than the core.
-     - Pending (``review-R10``): the spread row on a stage bench that
-       carries the core's load.
+       (design failure notes, section 23). The row is held on the whole
+       core, not on ``stage_timing``, whose stand-in switches and 150 fF load
+       give ramps two to four times the core's and held errors of -132 to
+       -146 mV at tt that the core does not show. ``stage_gains`` (trims at
+       64) leaves stage 1 within 5.27 mV of its mean error at tt (00:07 UTC),
+       2.57 mV at ff_hot (23:54 UTC) and 14.21 mV at ss_cold (23:52 UTC),
+       where most DONEs are forced.
+     - Row ``loop_error_spread`` (``stage_gains``, three corners, at most
+       4 mV), pending at tt and ss_cold.
    * - R11
      - At ff, 125 C and 1.08 V the detector trips 0.254 ns before the
        crossing because of its built-in offset.
      - moderate
      - The input pair is balanced and the built-in offset is gone.
        ``zcd_trip_delay`` reads +0.046, +0.225 and +0.017 ns at tt, ss_cold
-       and ff_hot (11:49 UTC).
-     - Row ``zcd_trip_delay``. The crossing run at ff, 125 C, 1.08 V is
-       pending (``crossings-runs``).
+       and ff_hot (11:49 UTC), and -0.007 ns at ff, 125 C, 1.08 V
+       (``doc/crossings.md``).
+     - Row ``zcd_trip_delay``, now bounded on both sides: -0.05 to
+       0.25 ns.
    * - R12
      - The lag row claims residues of ±0.4 V that its bench does not reach.
      - serious
-     - Not fixed.
-     - Pending (``review-R12``).
+     - ``lag`` now steps through seven levels, with residues of 0, ±0.18,
+       ±0.2 and ±0.4 V (the last at full-scale input, D = ±1). At ss_cold
+       (23:51 UTC) the spread is 0.680 mV, still set by the +0.18 V point,
+       and stage 1's DONE is forced in that bench (``doc/crossings.md``).
+     - Row ``lag_spread``, pending with that figure.
    * - R13
      - The coarse sources have no cascode.
      - moderate
-     - Not fixed. The fine sources keep their cascode.
-     - Pending (``review-R13``).
+     - Kept without a cascode, and the schematic says why: the coarse
+       current sets only how far VX runs past the crossing, which the fine
+       phase undoes, and a cascode's source node would keep feeding OUT after
+       the stop (design failure notes, section 18). The fine sources, which
+       set the held output, keep their cascode. In a scratch copy of the core
+       at ss_cold (17:42 UTC) the coarse slope of stage 1 moved between 0.59
+       and 0.63 V/ns over held outputs from -0.2 to +0.42 V.
+     - Row ``loop_error_spread`` judges the held output over the residue.
    * - R14
      - The boost devices see up to 1.23·VDDD at each turn-on.
      - serious
-     - Not fixed.
-     - Pending (``boost-gate-stress``).
+     - Each boost now keeps its capacitor bottom grounded until the gate has
+       joined the capacitor top, by a NAND of the phase and its delayed copy,
+       with an 8 µm hold device. The largest voltage on a boost device at
+       ff_hot fell from 1.56 to 1.39 V (design failure notes, section 27).
+       What is left is the boot cascode's drain-source voltage, the switched
+       node plus a threshold, in steady state.
+     - Row ``boost_stress`` (``switch_r``, ff_hot, at most 1.32 V), pending
+       with 1.39 V.
    * - R15
      - In the whole core, stages 1 and 2 end every conversion on the forced
        DONE.
      - serious
      - A faster detector second stage, fine sources sized for the core's
        load, and then 10 fine units once the sample no longer took the
-       comparators' kickback (design failure notes, sections 21 to 23). At
-       tt no DONE is forced in ``calramp`` (18:45 UTC), and stage 2 keeps
-       0.30 ns to spare in ``stage_gains`` (18:02 UTC). At ss_cold stages 1,
-       2 and 3 are forced in 95, 107 and 125 of 130 conversions of
-       ``calibrate`` (18:21 UTC), which ends with CAL_RANGE high.
-     - Every whole-ADC bench prints its forced DONEs. The row per corner is
-       pending (``review-R15``).
+       comparators' kickback (design failure notes, sections 21 to 23). No
+       DONE is forced at tt or ff_hot in ``stage_gains`` (00:07 and 23:54
+       UTC) or in ``calramp`` (00:42 UTC). At ss_cold 32 of 48 stage DONEs
+       are forced in ``stage_gains`` (23:52 UTC). 31 more detector variants
+       (section 22) and a direct coarse stop from the detector (section 28)
+       did not close it.
+     - Rows ``loop_forced_dones`` (``stage_gains``, three corners),
+       ``calibration_forced_dones``, ``overrange_forced_dones`` and the two
+       ``calramp`` rows, each at 0; pending at ss_cold, and at ff_hot for
+       one DONE of stage 2 during the calibration search.

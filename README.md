@@ -30,62 +30,67 @@ DAC. All transistors are sg13_lv, capacitors cap_cmim and resistors rppd.
 
 The table gives the specification's rows and the project's own rows. Rows
 marked open stand in `signoff/pending` with their reason. The Run column
-names the run behind each figure: CI is the CI run of 2026-12-25 at 08:27 UTC
-(`.ci/run` on a clean clone), taken for blocks that have not changed since,
-and a time is a `signoff sim` run of the same day ending then, on the
-schematics of this landing. CI 20:47 is `.ci/run` on a clean clone of
-commit 066ff07 of the same day, ending then. Since the 08:27 CI run, mdac_switches23 has gained
-only the two FIRE inverters, which no switch row measures. Every figure comes from the schematics.
+names the run behind each figure. A time is a `signoff sim` run of
+2026-12-25 or 2026-12-26 (UTC) ending then, on the schematics of this
+landing unless the pending list says otherwise. CI is the CI run of
+2026-12-25 at 08:27 UTC (`.ci/run` on a clean clone), taken for blocks that
+have not changed since. Every figure comes from the schematics.
 
 | Row | Limit | Value | Corners | Run | Status |
 |---|---|---|---|---|---|
-| all_codes | 64 codes | 64 codes | tt | 18:45 | met |
-| codes_in_order | 0 steps back | 0 | tt | 18:45 | met |
-| calibration_clocks | at most 128 | 95 (tt, ss_cold), 90 (ff_hot) | all | 18:45, 18:21, 19:39 | met |
-| calibration_offset | at most 1 step | 0 (code 105 shorted and with +30 mV) | tt | 18:04 | met |
+| all_codes | 64 codes | 64 codes | tt | 00:42 | met |
+| codes_in_order | 0 steps back | 0 | tt | 00:42 | met |
+| calramp_forced_dones, calramp_ramp_forced_dones | 0, 0 | 0, 0 | tt | 00:42 | met |
+| calibration_clocks | at most 128 | 95 at every corner | all | 00:24, 00:27, 01:08 | met |
+| calibration_range | 0 | 0 (tt, ff_hot), 1 (ss_cold) | all | 00:24, 00:27, 01:08 | open |
+| calibration_residue | at most 1.5 mV | -1.98 (tt), -4.20 (ff_hot), -4.26 (ss_cold) mV | all | 00:24, 00:27, 01:08 | open |
+| calibration_forced_dones | 0 | 0 (tt), 1 (ff_hot), 298 (ss_cold) | all | 00:24, 00:27, 01:08 | open |
+| calibration_offset | at most 1 step | 0 (code 95 shorted and with +30 mV) | tt | 00:46 | met |
 | ramp_monotonic, ramp_error | 0, 1 LSB | 0, 0 LSB; ss_cold and ff_hot not run | tt | 19:17 | open, bench outside CI |
 | power | at most 4 mW | 2.84 mW (2.41 analog, 0.43 logic) | tt | 19:17 | open, bench outside CI |
-| residue_error | at most 4 mV | 22.9 and 23.9 mV (tt, 2 samples), 37.7 (ss_cold), 38.1 (ff_hot) | all | 12:37 to 13:08 | open |
+| residue_error | at most 4 mV | 3.17 and 2.44 mV (tt, 2 samples) | tt | 23:21 | open, bench outside CI |
 | model rows | | no model yet | | | open |
+| loop_forced_dones | 0 | 0 (tt, ff_hot), 32 (ss_cold) | all | 00:07, 23:54, 23:52 | open |
+| loop_error_spread | at most 4 mV | 5.27 (tt), 2.57 (ff_hot), 14.21 (ss_cold) mV | all | 00:07, 23:54, 23:52 | open |
 | logic_bench, logic_reset | 0, 0 | 0 failures of 385 checks, 0 unknown outputs | RTL | CI | met |
 | flow_violations, slack_slow, slack_fast, flow_derate | 0, ≥ 0, ≥ 0, ≥ 5 % | 0, 0.165 ns, 0.126 ns, 5 % | slow, fast | CI | met |
 | zcd_tail_margin | at least 50 mV | 55.8 mV (ss_cold) to 324 mV | all | 11:49 | met |
-| zcd_trip_delay | at most 0.25 ns | 0.225 ns (ss_cold), 0.017 ns at least | all | 11:49 | met |
+| zcd_trip_delay | -0.05 to 0.25 ns | 0.225 ns (ss_cold), 0.017 ns at least | all | 11:49 | met |
 | zcd_dynamic_delay | at most 0.25 ns | 0.532 ns (ss_cold) | all | 11:49 | open |
 | comparator_threshold | at most 60 mV | 4.4 mV | all | CI | met |
 | trim_step_stage1, trim_step_stage23 | 1.1 to 1.5 mV | 1.334 to 1.349 mV, 1.331 to 1.350 mV | all, 3 samples | CI | met |
 | trim_low_end, trim_high_end | ≤ -40 mV, ≥ +100 mV | -50.1 mV, +118.2 mV | all, 3 samples | CI | met |
-| forced_dones | 0 | 0, with 1.75 ns to spare at tt | tt, ss_cold | 17:43 | met |
+| forced_dones | 0 | 0, with 1.74 ns to spare at tt | tt, ss_cold | 22:52 | met |
 | decide_time | at most 1 ns | 0.963 ns (ss_cold) | all | CI | met |
 | valid_clears | at least 0.95 V | 1.08 V (ss_cold) | all | CI | met |
 | boot_spread | at most 30 Ω | 25.3 Ω (ss_cold) | all | CI | met |
-| feedback_switch_r, vcm_switch_r | at most 100 Ω | 57.5 Ω, 51.2 Ω (ss_cold) | all | CI | met |
+| feedback_switch_r, vcm_switch_r | at most 100 Ω | 53.9 Ω, 49.5 Ω (ss_cold) | all | 23:36 | met |
+| boost_stress | at most 1.32 V | 1.39 V | ff_hot | 23:17 | open |
 | flash_threshold | at most 25 mV | 6.5 mV (ff_hot) | all | CI | met |
 | clock_nonoverlap | at least 0.15 ns | 0.190 ns (ff_hot) | all | CI | met |
-| lag_spread | at most 0.5 mV | 0.510 mV | ss_cold | 17:53 | open |
-| overrange | 0 | 8 (tt), 11 (ss_cold) | tt, ss_cold | 17:56, CI 20:47 | open |
+| lag_spread | at most 0.5 mV | 0.680 mV | ss_cold | 23:51 | open |
+| overrange | 0 | 2 (tt), 5 (ss_cold) | tt, ss_cold | 00:08, 00:36 | open |
+| overrange_forced_dones | 0 | 0 (tt), 21 (ss_cold) | tt, ss_cold | 00:08, 00:36 | open |
 
-The whole ADC converts at tt with every code and no step back. Its
-calibration ends with CAL_RANGE low after 95 clocks, and no DONE after it is
-forced. The codes came once each stage's residue gain was within 0.3 % of 2:
-the sub-ADC of stages 2 and 3 now fires on FIRE, after the stage's top
-plates are open, so its kickback stays out of the sample, stage 3 carries the
-same output load as the other stages, and the fine sources have 10 units
-(design failure notes, section 23). `make gains` (stage_gains at tt, 18:02
-UTC) reads gain errors of -0.29, -0.12 and -0.28 % and 4.2, 1.7 and 4.8 mV
-left about a line in stages 1 to 3. The 18:45 run of `calramp` counted one
-step back among the repeated conversions of a held level at 0 V, the
-mid-scale transition. The figures above are its saved segments judged once a
-level, as a continuous ramp converts them and as the bench now does
-(section 25). At ss_cold the
-loop is still too slow: calibrate (18:21 UTC) forces stages 1, 2 and 3 in
-95, 107 and 125 of 130 conversions and ends with CAL_RANGE high. At ff_hot
-(19:39 UTC) it ends with CAL_RANGE low, but stage 1's shorted residue sits
-at -10.5 mV, about eight trim steps from zero, where the landing before
-left 0.14 mV. Stage 2's DONE was forced once during that search, at 900 ns,
-which may have turned one trial of the search; this is not yet checked. The
-calibration_clocks row only asks that the codes settle, so it is met at
-every corner (second review, case 2).
+The whole ADC converts at tt with every code and no step back, and no DONE
+is forced there or at ff_hot. At ss_cold the loop is still too slow: the
+detector's delay from the crossing to the coarse stop lets VX run about
+125 mV past zero, and the fine ramp needs more than the rest of the phase
+to bring it back, so most DONEs of stages 1 and 2 are forced (design failure
+notes, sections 21, 22 and 28). `stage_gains`, now in CI, runs the whole
+core on a 16-level ramp at trim 64 and prints each stage's gain error,
+offset, spread and forced DONEs at every corner. `calibrate` now reads
+stage 1's residue 20 ps after DONE1, where stage 2 samples it, and fails on
+CAL_RANGE high, on a residue beyond one trim step and on forced DONEs
+(second review, case 2). It misses one step at every corner: -1.98 mV at
+tt. The search takes its sign from the back-end code, so part of that is
+where the back-end's mid-scale transition lies.
+
+The boost turn-on order of `mdac_switches1` and `mdac_switches23` (design
+failure notes, section 27) lowered the largest voltage on a boost device at
+ff_hot from 1.56 to 1.39 V. Stage 1 is drawn leaf by leaf in Magic
+(`make layout`, `doc/stage1_layout.png`), and its block benches ran at the
+four crossings of the specification's ranges (`doc/crossings.md`).
 
 The `power` figure adds the average power that VDDA, VDDD and the reference
 and bias sources deliver over whole clocks of a ramp segment at tt to the
@@ -119,7 +124,7 @@ bench at tt.
 | `make residue` | the `residue` bench at the three corners |
 | `make gains` | the `stage_gains` bench at tt: each stage's residue gain, offset, error spread and forced DONEs in the whole core |
 | `make cost` | the whole ADC for 24 clocks at tt and ss_cold, printing ngspice's iterations and CPU seconds per clock and the forced DONEs |
-| `make layout` | draws stage 1 with `layout/stage1.tcl` in Magic (every leaf but the detector, placed and wired), writes GDS and extracted netlists under `build/layout/`, and checks LU.b and the wide-metal spacing rules on the GDS with `scripts/layout_rules.py` |
+| `make layout` | draws stage 1 with `layout/stage1.tcl` in Magic (every leaf placed and wired), writes GDS and extracted netlists under `build/layout/`, and checks LU.b and the wide-metal spacing rules on the GDS with `scripts/layout_rules.py` |
 | `make layout-plot` | after `make layout`, draws the stage's GDS to `doc/stage1_layout.png` with KLayout |
 
 The matplotlib package is needed for `make sim` only. The sign-off command
@@ -149,26 +154,30 @@ The table lists the folders.
 
 ## 5 Simulation cost
 
-The whole core holds 1,399 MOS devices and 1,777 devices in all, by
+The whole core holds 1,491 MOS devices and 1,887 devices in all, by
 `scripts/device_count.py` on this landing's netlists. The whole-ADC decks run
 ngspice on one thread with gear integration at reltol=1e-3, KLU, trtol
 restored to 7 and the logic's d_cosim delay at 200 ps. The table gives their
-cost in the `signoff sim` runs of 2026-12-25, where several ran side by side
+cost in the `signoff sim` runs of 2026-12-25 and 2026-12-26 (UTC), where several ran side by side
 on the 8 cores, so the wall times are longer than a run alone would take.
 
 | Bench | Corner | Clocks | Iterations a clock | CPU s a clock | Wall time | Run |
 |---|---|---|---|---|---|---|
 | cost | tt | 24 | 1,708 | 12.1 | 7 min | 11:48 |
 | cost | ss_cold | 24 | 1,421 | 10.8 | 5 min | 11:54 |
-| overrange | tt | 54 | 1,742 | 14.4 | 13 min | 17:56 |
-| overrange | ss_cold | 54 | 1,454 | 10.7 | 10 min | 12:01 |
-| calramp, search | tt | 120 | | | 37 min | 18:20 |
-| calramp, 8 segments | tt | 45 each | | | 25 min | 18:45 |
-| stage_gains | tt | 42 | | | 18 min | 18:02 |
-| calibrate_offset, 2 searches | tt | 60 each | | | 21 min | 18:04 |
-| calibrate | ss_cold | 132 | 2,237 | 17.1 | 38 min | 18:21 |
-| calibrate | ff_hot | 132 | 2,556 | 19.7 | 50 min | 19:39 |
+| stage_gains | tt | 37 | 2,395 | 20.9 | 13 min | 00:07 |
+| stage_gains | ss_cold | 37 | 2,211 | 18.3 | 11 min | 23:52 |
+| stage_gains | ff_hot | 37 | 2,537 | 21.5 | 13 min | 23:54 |
+| overrange | tt | 54 | 1,822 | 16.3 | 14 min | 00:08 |
+| overrange | ss_cold | 54 | 1,558 | 22.3 | 20 min | 00:36 |
+| calibrate | tt | 132 | 2,458 | 23.1 | 50 min | 00:24 |
+| calibrate | ff_hot | 132 | 2,580 | 24.4 | 53 min | 00:27 |
+| calibrate | ss_cold | 132 | 2,241 | 20.6 | 45 min | 01:08 |
+| calramp, search and 8 segments | tt | 120 and 45 each | | | 68 min | 00:42 |
+| calibrate_offset, 2 searches | tt | 60 each | | | 30 min | 00:46 |
 | ramp, 3 stage searches and 3 segments | tt | 112 and 48 each | | | 28 min | 19:17 |
 
-`make cost` repeats the first two rows. The `calibrate` and `overrange`
+The runs from 23:34 UTC on shared the 8 cores with up to fourteen other
+ngspice processes, which raised their CPU seconds a clock as well as their
+wall time. `make cost` repeats the first two rows. The `calibrate` and `overrange`
 benches print the same two figures in every CI run.

@@ -39,7 +39,11 @@ ff_hot_low from 23:08 to 23:21 UTC, both from `make crossings`. ss_cold_bcs
 ran from 23:21 to 23:35 UTC and ff_hot_wcs from 23:22 to 23:36 UTC, by the
 same command line started by hand, so that two runs went at once. The
 trim_step rows hold three mismatch samples. The table gives the range over
-them for the two step rows and the worst sample for the two end rows.
+them for the two step rows and the worst sample for the two end rows. These
+runs came before the boost turn-on order of the design failure notes,
+section 27, which changed mdac_switches1 and mdac_switches23, so the
+switch_r and lag figures here are those of the earlier switches and have
+not been rerun at the crossings.
 
 The following table gives each row's figure at each crossing against its
 limit.

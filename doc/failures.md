@@ -452,6 +452,17 @@ eight-step error matches one bit of weight 8. The cause is not confirmed and
 no fix is built. The pending row of the second review, case 2, carries the
 figure, and its calibrate check would fail on it.
 
+That figure was read at the end of stage 1's amplify phase, after stage 2's
+comparators had kicked OUT1. `calibrate` now reads it 20 ps after DONE1,
+where stage 2 samples it. Read there, after the boost turn-on order of
+section 27, stage 1's shorted residue is -1.98 mV at tt, -4.20 mV at ff_hot
+and -4.26 mV at ss_cold (00:24, 00:27 and 01:08 UTC), and stage 2's DONE is
+again forced once at ff_hot, at 900 ns. The search takes its sign from the
+back-end code, so a few mV are expected where the back-end's mid-scale
+transition lies at stage 1's output. Only a stage-level search inside the
+same bench can tell that apart from a wrong search step, and it is not
+built.
+
 ## 27 Boost devices above the supply at turn-on
 
 The review of the first landing (R14) found up to 1.23 VDDD across the boost
@@ -473,11 +484,19 @@ Three attempts followed, each on the same scratch bench at ff_hot.
 | Same, hold NMOS at 16u | 1.39 V | 23:17 UTC |
 
 The third attempt is built in `mdac_switches1` and `mdac_switches23`. What
-remains is the joined gate above the bottom plate by 0.07 V more than
-VDDD, on the ctl NMOS and the boot cascode, which a wider hold device no
-longer changes. `switch_r` now prints `boost_stress_v` over every boost
+remains is steady, not a turn-on spike. The boot cascode NMOS (gate on
+VDDD) holds the boosted gate, at the switched node plus VDDD, against its
+source near VDDD less a threshold, so its drain-source voltage is the
+switched node plus a threshold: 1.35 V at ss_cold and 1.39 V at ff_hot
+(scratch copy, 23:41 and 23:12 UTC). The ctl NMOS sees the boosted gate
+0.07 V above VDDD over the bottom plate at ff_hot. A wider hold device no
+longer changes either; a second cascode in the pull-down path is the next
+step. `switch_r` now prints `boost_stress_v` over every boost
 device, boosted switch, hold and lift device, and the row `boost_stress`
-holds it to 1.32 V at ff_hot. The switch resistance at ss_cold moved from
+holds it to 1.32 V at ff_hot. The two gate delays before each boost lifts
+its capacitor bottom cost the slow loop a little: `stage_gains` at ss_cold
+forced 32 DONEs (23:52 UTC) against 29 before (23:06 UTC), and the lag
+spread rose from 0.578 to 0.680 mV (`lag`, 23:08 and 23:51 UTC). The switch resistance at ss_cold moved from
 57.5 to 53.9 ohm (feedback) and 51.2 to 49.5 ohm (VCM) (`switch_r`, 23:16
 and 23:15 UTC).
 
