@@ -226,7 +226,8 @@ table gives its cases and where each stands. Figures name their runs, all
      - Each boost now keeps its capacitor bottom grounded until the gate has
        joined the capacitor top, by a NAND of the phase and its delayed copy,
        with an 8 µm hold device. The largest voltage on a boost device at
-       ff_hot fell from 1.56 to 1.39 V (design failure notes, section 27).
+       ff_hot fell from 1.56 to 1.39 V (scratch copies at 23:02 and 23:12
+       UTC, ``switch_r`` at 23:17 UTC; design failure notes, section 27).
        What is left is the boot cascode's drain-source voltage, the switched
        node plus a threshold, in steady state.
      - Row ``boost_stress`` (``switch_r``, ff_hot, at most 1.32 V), pending

@@ -2,21 +2,12 @@
 # test_extblock.py   known answers for the rppd EXTBlock pass
 # ------------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import pytest
 
 from conftest import ROOT
-
-try:
-    import klayout.db as db
-except ImportError:
-    db = None
+from gds_drawing import db, draw, run_script
 
 SCRIPT = ROOT / "scripts" / "extblock.py"
-PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
 GATPOLY  = (5, 0)
 PSD      = (14, 0)
@@ -34,21 +25,8 @@ RPPD = [
 ]
 
 
-def draw(path, boxes):
-    if db is None:
-        pytest.fail("these tests draw with the klayout module: run them with $PYTHON_EXE's "
-                    "packages or install klayout")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("top")
-    for layer, (x1, y1, x2, y2) in boxes:
-        top.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
-    layout.write(str(path))
-    return path
-
-
 def run(path):
-    return subprocess.run([PYTHON, str(SCRIPT), str(path)], capture_output=True, text=True)
+    return run_script(SCRIPT, path)
 
 
 def extblock(path):

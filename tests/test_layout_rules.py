@@ -2,21 +2,12 @@
 # test_layout_rules.py   known answers for the layout rule check
 # ------------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import pytest
 
 from conftest import ROOT
-
-try:
-    import klayout.db as db
-except ImportError:
-    db = None
+from gds_drawing import draw, run_script
 
 SCRIPT = ROOT / "scripts" / "layout_rules.py"
-PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
 ACTIV       = (1, 0)
 PSD         = (14, 0)
@@ -26,22 +17,8 @@ METAL3      = (30, 0)
 TOPMETAL2   = (134, 0)
 
 
-def draw(path, boxes):
-    if db is None:
-        pytest.fail("these tests draw with the klayout module: run them with $PYTHON_EXE's "
-                    "packages or install klayout")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("top")
-    for layer, (x1, y1, x2, y2) in boxes:
-        index = layout.layer(*layer)
-        top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
-    layout.write(str(path))
-    return path
-
-
 def check(path):
-    return subprocess.run([PYTHON, str(SCRIPT), str(path)], capture_output=True, text=True)
+    return run_script(SCRIPT, path)
 
 
 def count(result, rule):

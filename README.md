@@ -73,9 +73,11 @@ have not changed since. Every figure comes from the schematics.
 | overrange_forced_dones | 0 | 0 (tt), 21 (ss_cold) | tt, ss_cold | 00:08, 00:36 | open |
 
 The whole ADC converts at tt with every code and no step back, and no DONE
-is forced there or at ff_hot. At ss_cold the loop is still too slow: the
+is forced there or at ff_hot (`stage_gains`, 00:07 and 23:54 UTC;
+`calramp`, 00:42 UTC). At ss_cold the loop is still too slow: the
 detector's delay from the crossing to the coarse stop lets VX run about
-125 mV past zero, and the fine ramp needs more than the rest of the phase
+125 mV past zero (a scratch copy of the core with VX saved, 19:07 UTC on
+2026-12-25), and the fine ramp needs more than the rest of the phase
 to bring it back, so most DONEs of stages 1 and 2 are forced (design failure
 notes, sections 21, 22 and 28). `stage_gains`, now in CI, runs the whole
 core on a 16-level ramp at trim 64 and prints each stage's gain error,
@@ -83,12 +85,13 @@ offset, spread and forced DONEs at every corner. `calibrate` now reads
 stage 1's residue 20 ps after DONE1, where stage 2 samples it, and fails on
 CAL_RANGE high, on a residue beyond one trim step and on forced DONEs
 (second review, case 2). It misses one step at every corner: -1.98 mV at
-tt. The search takes its sign from the back-end code, so part of that is
+tt (00:24 UTC). The search takes its sign from the back-end code, so part of that is
 where the back-end's mid-scale transition lies.
 
 The boost turn-on order of `mdac_switches1` and `mdac_switches23` (design
 failure notes, section 27) lowered the largest voltage on a boost device at
-ff_hot from 1.56 to 1.39 V. Stage 1 is drawn leaf by leaf in Magic
+ff_hot from 1.56 to 1.39 V (scratch copies of `switch_r` at 23:02 and
+23:12 UTC, and `switch_r` at 23:17 UTC). Stage 1 is drawn leaf by leaf in Magic
 (`make layout`, `doc/stage1_layout.png`), and its block benches ran at the
 four crossings of the specification's ranges (`doc/crossings.md`).
 

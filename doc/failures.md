@@ -524,3 +524,14 @@ The extra gate load on TRIP and TRIPB slowed the detector itself:
 3u/1.5u (23:29 UTC). The trial was dropped, since it turns a met row into a
 miss and leaves stage 2 worse. A direct stop needs a buffer of its own that
 does not load the detector's output stages.
+
+## 29 Calibrate found no DONE1 at ss_cold
+
+The first `calibrate` run at ss_cold after the residue read moved to DONE1
+(`signoff sim`, 00:17 UTC) stopped on its measures: each window for DONE1
+ended 0.3 ns before the clock edge, where the old fixed read stood, but at
+ss_cold DONE1 is forced and rises 0.09 ns after PHI2E falls, 0.53 ns after
+that edge. The windows now end 0.7 ns after the clock edge, before any
+later DONE1 can rise, and the rerun (01:08 UTC) read the residue at the
+forced DONE1. The old fixed read at ss_cold had therefore taken OUT1 while
+stage 1 was still ramping.
