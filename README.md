@@ -26,7 +26,26 @@ DAC. All transistors are sg13_lv, capacitors cap_cmim and resistors rppd.
  IBIAS ──► bias ──► ramp sources, detectors, VCMX
 ```
 
-## 2 Results
+## 2 Operating conditions
+
+The benches apply the conditions in the table, and the macro works only
+near them. Note that the input common mode is 0.2 V, not VDDA/2. The
+stage-1 sub-ADC comparators have PMOS inputs with references near 0.2 V,
+and at an input common mode of VDDA/2 they give the same decision at every
+input.
+
+| Pin or condition | Value |
+|---|---|
+| VDDA, VDDD | 1.08 to 1.32 V |
+| Temperature | -40 to 125 °C |
+| CLK | 80 MHz |
+| VREFP | VDDA/2 + 0.2 V |
+| VREFN | VDDA/2 - 0.2 V |
+| VCM | VDDA/2 |
+| VINP, VINN common mode | 0.2 V, each input between 0 and 0.4 V at full scale |
+| IBIAS | 20 µA into the pin |
+
+## 3 Results
 
 The table gives the specification's rows and the project's own rows. Rows
 marked open stand in `signoff/pending` with their reason. The Run column
@@ -46,7 +65,7 @@ have not changed since. Every figure comes from the schematics.
 | calibration_residue | at most 1.5 mV | -1.98 (tt), -4.20 (ff_hot), -4.26 (ss_cold) mV | all | 00:24, 00:27, 01:08 | open |
 | calibration_forced_dones | 0 | 0 (tt), 1 (ff_hot), 298 (ss_cold) | all | 00:24, 00:27, 01:08 | open |
 | calibration_offset | at most 1 step | 0 (code 95 shorted and with +30 mV) | tt | 00:46 | met |
-| ramp_monotonic, ramp_error | 0, 1 LSB | 0, 0 LSB; ss_cold and ff_hot not run | tt | 19:17 | open, bench outside CI |
+| ramp_monotonic, ramp_error | 0, 1 LSB | 0, 0 LSB at tt; at ff_hot the codes step back and miss ±1 LSB; ss_cold not run | tt, ff_hot | 19:17 (tt) | open, bench outside CI |
 | power | at most 4 mW | 2.84 mW (2.41 analog, 0.43 logic) | tt | 19:17 | open, bench outside CI |
 | residue_error | at most 4 mV | 3.17 and 2.44 mV (tt, 2 samples) | tt | 23:21 | open, bench outside CI |
 | model rows | | no model yet | | | open |
@@ -92,8 +111,12 @@ The boost turn-on order of `mdac_switches1` and `mdac_switches23` (design
 failure notes, section 27) lowered the largest voltage on a boost device at
 ff_hot from 1.56 to 1.39 V (scratch copies of `switch_r` at 23:02 and
 23:12 UTC, and `switch_r` at 23:17 UTC). Stage 1 is drawn leaf by leaf in Magic
-(`make layout`, `doc/stage1_layout.png`), and its block benches ran at the
-four crossings of the specification's ranges (`doc/crossings.md`).
+(`make layout`, `doc/stage1_layout.png`), but the drawn leaves do not work
+yet when they are simulated with their extracted wiring capacitance. The
+sub-ADC comparator then gives the same decision at every input, and the
+detector and the ramp control are slow enough that every DONE is forced, so
+the drawn stage does not convert. The block benches of the schematics ran at
+the four crossings of the specification's ranges (`doc/crossings.md`).
 
 The `power` figure adds the average power that VDDA, VDDD and the reference
 and bias sources deliver over whole clocks of a ramp segment at tt to the
@@ -107,7 +130,7 @@ trim DAC adds no offset, so the curve shows the stages' own offsets. It reads
 62 codes with no step back, three to five LSB below the ideal line, so code 63
 lies beyond its last input.
 
-## 3 Use
+## 4 Use
 
 Two commands cover normal work.
 
@@ -138,7 +161,7 @@ KLayout and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending` with its reason.
 
-## 4 Repository
+## 5 Repository
 
 The table lists the folders.
 
@@ -155,7 +178,7 @@ The table lists the folders.
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | design review table and failure notes |
 
-## 5 Simulation cost
+## 6 Simulation cost
 
 The whole core holds 1,491 MOS devices and 1,887 devices in all, by
 `scripts/device_count.py` on this landing's netlists. The whole-ADC decks run
